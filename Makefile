@@ -1,0 +1,28 @@
+PYTHON ?= .venv/bin/python
+
+.PHONY: all cells views signoff unit test clean
+
+all:
+	$(MAKE) cells
+	$(MAKE) signoff
+
+cells:
+	$(PYTHON) -m keel.build cells
+
+views:
+	mkdir -p cells lef
+	cp build/schematic/*.spice build/verilog/*.v cells/
+	cp build/lef/*.lef lef/
+
+signoff:
+	signoff run signoff/keel_hv.toml; status=$$?; cat signoff/pending || status=1; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test:
+	$(MAKE) unit
+	$(MAKE) all
+
+clean:
+	rm -rf $(filter-out build/tools,$(wildcard build/*))

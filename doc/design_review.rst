@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan had one design review before any design work, with nine findings (R1 to R9). We keep each one here with the test or run that covers it and where that stands.
+
+The project now builds the row template, keel_hv_inv_1, keel_hv_nand3_1 (alpha = 0.85 until the taper study picks it) and keel_hv_tap_1, with schematics, LEF and Verilog function models, and CI runs ``signoff run signoff/keel_hv.toml``. There is no taper geometry check, reversed-taper fault, characterisation, Liberty, taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 24 24 18 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status now
+   * - R1
+     - high
+     - The planted reversed taper changed only the layout. LVS then failed and ``signoff extract`` wrote no netlist, so a geometry check that read the extracted netlist could only report a missing file.
+     - One width table (keel/stack.py) feeds the schematic and the layout, and the patch reverses that table, so LVS stays clean. The geometry check reads the drawn GDS with KLayout.
+     - the reversed-taper [[fault]] (build = "make cells", command = "make check-taper") and the check's unit tests
+     - The width table is in place and both the schematic writer and the layout generator read it. The check and the fault come with the second part, listed as keel:check-taper and keel_hv:faults.
+   * - R2
+     - high
+     - fill_4 and decap_4, and fill_8 and decap_8, had equal widths. OpenROAD's filler placement only uses the first master of each width, so the routed block could never use every row cell.
+     - Filler masters of distinct widths only (fill_1, fill_2, decap_4, decap_8), with one instance of each in the block's netlist.
+     - ``signoff`` routed, its item for each cell
+     - Not built. Listed as keel:cell:fill_1, keel:cell:fill_2, keel:cell:decap_4, keel:cell:decap_8 and keel_hv:routed.
+   * - R3
+     - high
+     - Magic leaves diffusion capacitance to the device model. An inner node of the extracted chain carried about 0.02 fF of wiring against about 1.2 fF of junction capacitance, so C_L = r C_0 taken from the extraction was almost zero.
+     - C_0 is measured by simulation of the extracted untapered chain (charge over swing at the Region 1 bias) and compared with equation (3).
+     - a study unit test with a factor-of-2 bound
+     - No study yet. Listed as keel:study:c0.
+   * - R4
+     - high
+     - yosys-abc stopped on an assertion when it had only inverters, NAND3, NAND4 and NOR3 to map onto, so no routed block could be made.
+     - The first block is a structural keel_hv netlist that the flow takes without ABC. keel_hv_nand2_1 and keel_hv_nor2_1 come first after the release, with a synthesised copy of the block.
+     - ``make block`` in CI and ``signoff`` routed
+     - No block yet. Listed as keel_hv:routed, and the synthesised copy as keel:block:synth.
+   * - R5
+     - high
+     - Yosys opt_clean and the flow's eliminate_dead_logic remove cells whose outputs drive nothing, so the antenna and spare instances would be lost and the routed check would miss them.
+     - ``(* keep *)`` on those instances and set_dont_touch in a pre-floorplan hook.
+     - ``signoff`` routed, its items for the antenna and spare cells
+     - Not built. Listed as keel_hv:routed and keel:cell:spare_1. The spare cell now gets signal ports (second review, case 1).
+   * - R6
+     - medium
+     - Sixteen row cells give 16 x 33 = 528 junctions, and a landing run lays at most 500.
+     - At most 15 row cells while we can. Past that, the documentation names the junctions that only a release run lays.
+     - ``signoff`` abutment, which notes any junction it did not lay
+     - Covered now. The three row cells give 3 x (2 x 3 + 1) = 21 junctions, well under 500, so every landing run lays them all.
+   * - R7
+     - medium
+     - The 2-core column of the CI budget was not derived from the 8-core one. With far more jobs than cores, the total on 2 cores passed 60 minutes.
+     - The budget is kept in core-minutes (at most 100), and each stage is measured on this machine and under ``taskset -c 0,1``.
+     - the measured times in doc/ci_budget.rst, renewed when a stage changes
+     - See doc/ci_budget.rst.
+   * - R8
+     - medium
+     - A change of alpha did not have to reach every view. The schematics were written over their committed copies and never compared, the report could not hold the hash of its own commit, nothing tied the library's alpha to the study's pick, and the spare cell holds two chains with different alphas.
+     - Schematics are built into build/schematic/ and held to cells/\*.spice by [[rebuilt]]. The report names its command and a digest of its inputs. Alpha is recorded per chain, and a test holds each chain's alpha to the study's pick.
+     - ``signoff`` rebuilt, and the study test
+     - [[rebuilt]] holds cells/\*.spice, cells/\*.v and lef/ now, and keel/stack.py records alpha per chain. lib/ joins [[rebuilt]] with the Liberty files (keel_hv:liberty). The study tie comes with the study, listed as keel:study:alpha-pick.
+   * - R9
+     - medium
+     - The NOR3 chain drives the rising edge, but the score used the 90 % to 10 % fall time. That edge runs through the parallel NMOS and did not move with alpha (129.7 ps against 130.2 ps for the inverter).
+     - Every metric is taken on the edge that the chain drives, the fall for an NMOS chain and the rise for a PMOS chain.
+     - a study unit test on the edge chosen for each stack
+     - No study yet. Listed as keel:study:edge.
+
+The models checks have no Liberty to read yet and are listed as keel_hv:liberty, keel_hv:arcs and keel_hv:logic.
+
+Second review
+-------------
+
+The second review of the plan (issue 4) gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 12 24
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+     - status now
+   * - 1
+     - The spare cell has no signal ports, so its spare gates can never be used. A block that places keel_hv_spare_1 and later needs its NAND3 for a metal-only repair cannot have it. The inputs are wired inside the cell to its own tie devices, so the netlist cannot name the gate's pins, the LEF turns the gate's metal into OBS, and Liberty has neither function nor arcs. The cell still passes DRC, LVS, abutment, its stated bench and placement. The case held for the plan, whose cells table says "no signal ports".
+     - Each spare gate (NAND3, NOR3 and inverter) gets input and output pins, with its logic and arcs in every view. Its unused inputs are held from keel_hv_tie_1 through routed nets of the block, so a repair changes only metal.
+     - ``signoff`` lef, logic and arcs on the spare cell
+     - Not built yet. Listed as keel:cell:spare_1 on signoff/pending.

@@ -1,0 +1,75 @@
+import dataclasses
+
+from keel import stack
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+LENGTHS = {"nmos": 0.45, "pmos": 0.40}
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    function: dict          # output to Liberty function
+    devices: tuple
+    kind: str = "logic"     # logic or tap
+
+    @property
+    def ports(self):
+        return (*self.inputs, *self.outputs, "VDD", "VSS")
+
+
+def series(cell, kind, output, prefix):
+    """Devices of a tapered chain, from the rail to the output."""
+    chain = stack.chain(cell, kind)
+    rail = "VSS" if kind == "nmos" else "VDD"
+    widths, gates = chain.widths(), chain.gates()
+    nodes = [rail] + [f"{prefix.lower()}{i}" for i in range(len(gates) - 1)] + [output]
+    return [Device(f"X{prefix}{i}", kind, nodes[i + 1], gate, nodes[i], width)
+            for i, (gate, width) in enumerate(zip(gates, widths))]
+
+
+def parallel(cell, kind, output, inputs, prefix):
+    rail = "VSS" if kind == "nmos" else "VDD"
+    width = stack.single(cell, kind)
+    return [Device(f"X{prefix}{i}", kind, output, gate, rail, width) for i, gate in enumerate(inputs)]
+
+
+def inverter(cell):
+    return Circuit(cell, ("A",), ("Y",), {"Y": "!A"}, (
+        Device("XN0", "nmos", "Y", "A", "VSS", stack.single(cell, "nmos")),
+        Device("XP0", "pmos", "Y", "A", "VDD", stack.single(cell, "pmos")),
+    ))
+
+
+def nand(cell, inputs):
+    function = "!(" + " & ".join(inputs) + ")"
+    devices = series(cell, "nmos", "Y", "N") + parallel(cell, "pmos", "Y", inputs, "P")
+    return Circuit(cell, tuple(inputs), ("Y",), {"Y": function}, tuple(devices))
+
+
+def tap(cell):
+    return Circuit(cell, (), (), {}, (), kind="tap")
+
+
+def circuits():
+    return {
+        "keel_hv_inv_1": inverter("keel_hv_inv_1"),
+        "keel_hv_nand3_1": nand("keel_hv_nand3_1", ("A", "B", "C")),
+        "keel_hv_tap_1": tap("keel_hv_tap_1"),
+    }

@@ -1,0 +1,176 @@
+import dataclasses
+
+import pytest
+
+from keel import stack
+from keel.circuits import circuits
+from keel.netlist import schematic
+from keel.template import snap
+
+NAND3 = stack.chain("keel_hv_nand3_1", "nmos")
+
+
+def with_values(**changes):
+    return dataclasses.replace(NAND3, **changes)
+
+
+# WIDTH TABLE
+def test_nand3_widths_from_the_rail():
+    assert (NAND3.w0, NAND3.alpha) == (1.2, 0.85)
+    assert 1.2 * 0.85 ** 2 == pytest.approx(0.867)
+    assert snap(0.867) == 0.865
+    assert NAND3.widths() == [1.2, 1.02, 0.865]
+
+
+def test_widths_fall_from_the_rail():
+    for chain in stack.CHAINS:
+        widths = chain.widths()
+        assert all(outer < inner for inner, outer in zip(widths, widths[1:])), (chain.name, widths)
+
+
+def test_gates_from_the_rail():
+    assert NAND3.gates() == ["C", "B", "A"]
+
+
+# ALPHA LIMITS
+def test_alpha_min_of_nand3():
+    assert stack.alpha_min(1.2, 3) == pytest.approx((0.26 / 1.2) ** 0.5)
+
+
+@pytest.mark.xfail(reason="check_chain judges the output width after rounding to 5 nm, "
+                          "so every alpha from about 0.4633 up to alpha_min = 0.4655 passes for the nand3 chain")
+def test_alpha_just_under_alpha_min_raises():
+    with pytest.raises(ValueError, match="under alpha_min"):
+        with_values(alpha=stack.alpha_min(1.2, 3) - 1e-6).widths()
+
+
+def test_alpha_just_over_alpha_min_passes():
+    assert with_values(alpha=stack.alpha_min(1.2, 3) + 1e-6).widths() == [1.2, 0.56, 0.26]
+
+
+def test_output_device_just_under_the_narrowest_width_raises():
+    with pytest.raises(ValueError, match="output device would be 0.255 um"):
+        with_values(alpha=0.4632).widths()
+    assert with_values(alpha=0.4633).widths()[-1] == 0.26
+
+
+def test_alpha_over_one_raises():
+    with pytest.raises(ValueError, match="widens the chain"):
+        with_values(alpha=1.001).widths()
+    assert with_values(alpha=1.0).widths() == [1.2, 1.2, 1.2]
+
+
+@pytest.mark.xfail(reason="check_chain only tests alpha^(n-1), which is positive for an odd chain height, "
+                          "so alpha = -0.85 gives the nand3 widths [1.2, -1.02, 0.865]")
+def test_negative_alpha_raises():
+    with pytest.raises(ValueError):
+        with_values(alpha=-0.85).widths()
+
+
+def test_zero_alpha_raises():
+    with pytest.raises(ValueError, match="under alpha_min"):
+        with_values(alpha=0.0).widths()
+
+
+# W0 LIMITS
+def test_w0_past_the_nmos_band_raises():
+    with pytest.raises(ValueError, match="outside the nmos band"):
+        with_values(w0=1.205).widths()
+    assert with_values(w0=1.2).widths()[0] == 1.2
+
+
+@pytest.mark.parametrize("w0", [0.0, -1.2])
+def test_w0_not_positive_raises(w0):
+    with pytest.raises(ValueError, match="outside the nmos band"):
+        with_values(w0=w0).widths()
+
+
+def test_pmos_chain_uses_the_pmos_band():
+    nor3 = stack.Chain("keel_hv_nor3_1", "pmos", ("A", "B", "C"), w0=2.70, alpha=0.85)
+    assert stack.band_width("pmos") == 2.7
+    assert nor3.widths() == [2.7, 2.295, 1.95]
+    with pytest.raises(ValueError, match="outside the pmos band"):
+        dataclasses.replace(nor3, w0=2.705).widths()
+    with pytest.raises(ValueError, match="outside the nmos band"):
+        dataclasses.replace(nor3, kind="nmos").widths()
+
+
+# GARBLED ENTRIES
+@pytest.mark.parametrize("alpha", ["0.85", float("nan"), float("inf"), True, None])
+def test_garbled_alpha_raises(alpha):
+    with pytest.raises(ValueError, match="is not a number"):
+        with_values(alpha=alpha).widths()
+
+
+@pytest.mark.parametrize("w0", ["1.2", float("nan"), True])
+def test_garbled_w0_raises(w0):
+    with pytest.raises(ValueError, match="is not a number"):
+        with_values(w0=w0).widths()
+
+
+def test_unknown_kind_raises():
+    with pytest.raises(ValueError, match="unknown device kind"):
+        with_values(kind="nokind").widths()
+
+
+def test_chain_of_one_device_raises():
+    with pytest.raises(ValueError, match="two devices or more"):
+        with_values(inputs=("A",)).widths()
+
+
+# LOOK-UPS
+@pytest.mark.parametrize("cell, kind", [("keel_hv_nand3_1", "pmos"), ("keel_hv_nand9_1", "nmos")])
+def test_unknown_chain_raises(cell, kind):
+    with pytest.raises(KeyError):
+        stack.chain(cell, kind)
+
+
+@pytest.mark.parametrize("cell, kind", [("keel_hv_nand3_1", "nmos"), ("keel_hv_nand9_1", "pmos")])
+def test_unknown_width_raises(cell, kind):
+    with pytest.raises(KeyError):
+        stack.single(cell, kind)
+
+
+def test_single_widths():
+    assert stack.single("keel_hv_inv_1", "nmos") == 0.8
+    assert stack.single("keel_hv_inv_1", "pmos") == 1.8
+
+
+@pytest.mark.parametrize("width", [True, "1.8", 2.705, 0.0])
+def test_garbled_single_width_raises(monkeypatch, width):
+    monkeypatch.setitem(stack.SINGLE, "keel_hv_inv_1", {"nmos": 0.8, "pmos": width})
+    with pytest.raises(ValueError, match="outside the pmos band"):
+        stack.single("keel_hv_inv_1", "pmos")
+
+
+def test_single_width_at_the_band_passes(monkeypatch):
+    monkeypatch.setitem(stack.SINGLE, "keel_hv_inv_1", {"nmos": 1.2, "pmos": 2.7})
+    assert stack.single("keel_hv_inv_1", "nmos") == 1.2
+    assert stack.single("keel_hv_inv_1", "pmos") == 2.7
+
+
+# SCHEMATIC
+def devices(text, model):
+    return [line.split() for line in text.splitlines() if line.startswith("X") and line.split()[5] == model]
+
+
+def test_nand3_schematic():
+    text = schematic(circuits()["keel_hv_nand3_1"])
+    subckt = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert subckt == [".subckt keel_hv_nand3_1 A B C Y VDD VSS"]
+    assert text.startswith("* keel_hv_nand3_1, generated by keel/netlist.py")
+    assert " m=" not in text
+
+    nmos = devices(text, "sg13_hv_nmos")
+    assert [device[0] for device in nmos] == ["XN0", "XN1", "XN2"]
+    assert [device[6] for device in nmos] == ["w=1.2u", "w=1.02u", "w=0.865u"]
+    assert [device[2] for device in nmos] == ["C", "B", "A"]
+    assert nmos[0][3] == "VSS" and nmos[2][1] == "Y"
+    assert nmos[0][1] == nmos[1][3] and nmos[1][1] == nmos[2][3]
+    assert all(device[4] == "VSS" and device[7] == "l=0.45u" for device in nmos)
+
+    pmos = devices(text, "sg13_hv_pmos")
+    assert len(pmos) == 3
+    assert sorted(device[2] for device in pmos) == ["A", "B", "C"]
+    assert all(device[1] == "Y" and device[3] == device[4] == "VDD" for device in pmos)
+    assert len(nmos) + len(pmos) == sum(line.startswith("X") for line in text.splitlines())

@@ -2,11 +2,14 @@ PYTHON ?= .venv/bin/python
 
 .PHONY: all cells views signoff unit test clean
 
-all:
+all: $(PYTHON)
 	$(MAKE) cells
 	$(MAKE) signoff
 
-cells:
+$(PYTHON): requirements.txt tools/venv.sh
+	bash tools/venv.sh
+
+cells: $(PYTHON)
 	$(PYTHON) -m keel.build cells
 
 views:
@@ -17,7 +20,7 @@ views:
 signoff:
 	signoff run signoff/keel_hv.toml; status=$$?; cat signoff/pending || status=1; exit $$status
 
-unit:
+unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 test:

@@ -86,7 +86,6 @@ class Template:
              "the stack gap is not the two step distances added")
         need(self.narrowest_device >= self.cont + 2 * 0.05 - 1e-9,
              "the narrowest device cannot hold its output contact (Cont 0.16 and Cnt.c.digibnd 0.05)")
-        need(self.nmos_top - self.nmos_bottom <= self.psd_bottom, "the NMOS band is taller than the p-well")
         need(0 < self.nmos_bottom < self.nmos_top < self.pmos_bottom < self.pmos_top < self.row_height,
              "the device bands are out of order")
         need(self.tap_pitch <= 40.0 - self.site_width, "taps are further apart than LU.a and LU.b (20 um each way) allow")

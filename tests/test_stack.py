@@ -37,8 +37,6 @@ def test_alpha_min_of_nand3():
     assert stack.alpha_min(1.2, 3) == pytest.approx((0.26 / 1.2) ** 0.5)
 
 
-@pytest.mark.xfail(reason="check_chain judges the output width after rounding to 5 nm, "
-                          "so every alpha from about 0.4633 up to alpha_min = 0.4655 passes for the nand3 chain")
 def test_alpha_just_under_alpha_min_raises():
     with pytest.raises(ValueError, match="under alpha_min"):
         with_values(alpha=stack.alpha_min(1.2, 3) - 1e-6).widths()
@@ -51,7 +49,7 @@ def test_alpha_just_over_alpha_min_passes():
 def test_output_device_just_under_the_narrowest_width_raises():
     with pytest.raises(ValueError, match="output device would be 0.255 um"):
         with_values(alpha=0.4632).widths()
-    assert with_values(alpha=0.4633).widths()[-1] == 0.26
+    assert with_values(alpha=stack.alpha_min(1.2, 3)).widths()[-1] == 0.26
 
 
 def test_alpha_over_one_raises():
@@ -60,10 +58,8 @@ def test_alpha_over_one_raises():
     assert with_values(alpha=1.0).widths() == [1.2, 1.2, 1.2]
 
 
-@pytest.mark.xfail(reason="check_chain only tests alpha^(n-1), which is positive for an odd chain height, "
-                          "so alpha = -0.85 gives the nand3 widths [1.2, -1.02, 0.865]")
 def test_negative_alpha_raises():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="under alpha_min"):
         with_values(alpha=-0.85).widths()
 
 

@@ -1,0 +1,72 @@
+keel_hv cells
+=============
+
+The cells below are drawn on the row template of doc/row_template.rst, 5.46 um high on a 0.48 um site. Input A drives the device next to the output and the last input drives the device at the rail, so A is the pin for the latest-arriving signal.
+
+Drawn cells
+-----------
+
+Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``) on the layouts that ``make cells`` draws. The goals are those of the locked specification. The kit's figures are the areas of sg13g2_stdcell in its typ_1p20V_25C Liberty, a 1.2 V library on a 3.78 um row, and are given for scale only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - sites
+     - area (um2)
+     - goal (um2)
+     - kit cell, area (um2)
+     - widths (um)
+   * - keel_hv_inv_1
+     - Y = !A
+     - 3
+     - 7.8624
+     - 7.87
+     - sg13g2_inv_1, 5.4432
+     - NMOS 0.80, PMOS 1.80
+   * - keel_hv_nand3_1
+     - Y = !(A & B & C)
+     - 7
+     - 18.346
+     - 18.35
+     - sg13g2_nand3_1, 9.072
+     - NMOS chain 1.20, 1.02, 0.865 from the rail (alpha = 0.85), PMOS 1.80 each
+   * - keel_hv_tap_1
+     - NWell and substrate ties
+     - 2
+     - 5.2416
+     - none
+     - none
+     - ptap and ntap
+
+keel_hv_nand3_1 keeps alpha = 0.85 until the taper study picks its value. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut.
+
+Cells still to come
+-------------------
+
+Each of these is on signoff/pending until it is drawn and signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+   * - keel_hv_buf_1
+     - X = A
+   * - keel_hv_nand4_1
+     - Y = !(A & B & C & D), NMOS chain 4 high
+   * - keel_hv_nor3_1
+     - Y = !(A | B | C), PMOS chain 3 high
+   * - keel_hv_tie_1
+     - HI = 1 and LO = 0, each through its own device
+   * - keel_hv_fill_1, keel_hv_fill_2
+     - filler, 1 and 2 sites
+   * - keel_hv_decap_4, keel_hv_decap_8
+     - supply capacitance, 4 and 8 sites
+   * - keel_hv_antenna_1
+     - dantenna diode on pin A
+   * - keel_hv_spare_1
+     - a spare NAND3, NOR3 and inverter
+
+The spare gates of keel_hv_spare_1 must be usable in a metal-only repair. Each gate therefore has its own input and output pins, with its function and arcs in the Verilog, Liberty and LEF views, and the cell holds no tie devices of its own. A block holds the unused inputs from keel_hv_tie_1 through routed nets, so a repair changes only metal. The plan's cells table gave the spare cell no signal ports, and the second review of the plan (issue 4, case 1) showed that its gates could then never be used.

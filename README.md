@@ -4,20 +4,16 @@ keel_hv is a 3.3 V standard-cell library for IHP SG13G2, built on the thick-oxid
 
 ## Building and sign-off
 
-On a fresh machine one command does all the set-up:
-
-```
-bash .ci/run
-```
-
-It makes a tool venv with uv in build/tools, the Python 3.12 venv .venv from requirements.txt, and then runs `make test`. It needs PDK_ROOT set to the folder that holds ihp-sg13g2 and a Python 3.12 under pyenv. Once .venv exists, we use make:
+On a fresh machine two commands do all the set-up and the work:
 
 | command | what it does |
 |---|---|
-| `make` | builds the library (`make cells`) and signs it off (`make signoff`) |
+| `make` | makes the venv if it is missing, builds the library (`make cells`) and signs it off (`make signoff`) |
 | `make test` | runs the unit tests, then the same build and `signoff run signoff/keel_hv.toml` |
 | `make views` | copies the built schematics, Verilog and LEF into cells/ and lef/ for committing |
 | `make clean` | removes build/ except the tool venv |
+
+The venv is made by tools/venv.sh: uv goes into build/tools, and the Python 3.12 venv .venv is made from the pyenv 3.12 interpreter and requirements.txt. The build needs PDK_ROOT set to the folder that holds ihp-sg13g2. CI runs `.ci/run`, which calls `make test` and passes with an empty HOME.
 
 `signoff` is the machine's sign-off command, and the project needs it along with KLayout, Magic, Netgen and ngspice. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in signoff/pending, which `make signoff` prints after every run.
 
@@ -37,4 +33,5 @@ signoff/keel_hv.limits.toml must equal the locked copy of the specification. It 
 | lef/ | committed LEF views, generated |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and results |
+| tools/ | venv set-up (tools/venv.sh) |
 | tests/ | unit tests, with inputs we write in tests/cases/ and files from elsewhere in tests/fixtures/ |

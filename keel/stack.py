@@ -65,13 +65,11 @@ def check_chain(chain):
     limit = band_width(chain.kind)
     if not 0 < chain.w0 <= limit + 1e-9:
         raise ValueError(f"{chain.name}: w0 = {chain.w0} um lies outside the {chain.kind} band (at most {limit} um)")
-    if chain.alpha <= 0:
-        raise ValueError(f"{chain.name}: alpha = {chain.alpha} is under alpha_min, and not positive")
     if chain.alpha > 1:
         raise ValueError(f"{chain.name}: alpha = {chain.alpha} widens the chain towards the output")
     least = alpha_min(chain.w0, chain.height)
     narrowest = snap(chain.w0 * chain.alpha ** (chain.height - 1))
-    if chain.alpha < least or narrowest < TEMPLATE.narrowest_device - 1e-9:
+    if chain.alpha < least:
         raise ValueError(f"{chain.name}: alpha = {chain.alpha} is under alpha_min = {least:.4f}, "
                          f"so the output device would be {narrowest} um")
 

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Makes the project's Python 3.12 venv .venv from requirements.txt, with uv
-# installed into build/tools. Called by make when .venv is missing or older
-# than requirements.txt.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 

@@ -63,6 +63,22 @@ def nand(cell, inputs):
     return Circuit(cell, tuple(inputs), ("Y",), {"Y": function}, tuple(devices))
 
 
+def nor(cell, inputs):
+    function = "!(" + " | ".join(inputs) + ")"
+    devices = series(cell, "pmos", "Y", "P") + parallel(cell, "nmos", "Y", inputs, "N")
+    return Circuit(cell, tuple(inputs), ("Y",), {"Y": function}, tuple(devices))
+
+
+def buffer(cell):
+    first = f"{cell}.stage1"
+    return Circuit(cell, ("A",), ("X",), {"X": "A"}, (
+        Device("XN0", "nmos", "a_n", "A", "VSS", stack.single(first, "nmos")),
+        Device("XP0", "pmos", "a_n", "A", "VDD", stack.single(first, "pmos")),
+        Device("XN1", "nmos", "X", "a_n", "VSS", stack.single(cell, "nmos")),
+        Device("XP1", "pmos", "X", "a_n", "VDD", stack.single(cell, "pmos")),
+    ))
+
+
 def tap(cell):
     return Circuit(cell, (), (), {}, (), kind="tap")
 
@@ -70,6 +86,9 @@ def tap(cell):
 def circuits():
     return {
         "keel_hv_inv_1": inverter("keel_hv_inv_1"),
+        "keel_hv_buf_1": buffer("keel_hv_buf_1"),
         "keel_hv_nand3_1": nand("keel_hv_nand3_1", ("A", "B", "C")),
+        "keel_hv_nand4_1": nand("keel_hv_nand4_1", ("A", "B", "C", "D")),
+        "keel_hv_nor3_1": nor("keel_hv_nor3_1", ("A", "B", "C")),
         "keel_hv_tap_1": tap("keel_hv_tap_1"),
     }

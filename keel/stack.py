@@ -35,11 +35,17 @@ class Chain:
 # alpha = 0.85 stands until the taper study picks each chain's own value.
 CHAINS = [
     Chain("keel_hv_nand3_1", "nmos", ("A", "B", "C"), w0=1.20, alpha=0.85),
+    Chain("keel_hv_nand4_1", "nmos", ("A", "B", "C", "D"), w0=1.20, alpha=0.85),
+    Chain("keel_hv_nor3_1", "pmos", ("A", "B", "C"), w0=2.70, alpha=0.85),
 ]
 
 SINGLE = {
     "keel_hv_inv_1": {"nmos": 0.80, "pmos": 1.80},
+    "keel_hv_buf_1.stage1": {"nmos": 0.50, "pmos": 1.10},
+    "keel_hv_buf_1": {"nmos": 0.80, "pmos": 1.80},
     "keel_hv_nand3_1": {"pmos": 1.80},
+    "keel_hv_nand4_1": {"pmos": 1.80},
+    "keel_hv_nor3_1": {"nmos": 0.80},
 }
 
 

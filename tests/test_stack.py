@@ -170,3 +170,38 @@ def test_nand3_schematic():
     assert sorted(device[2] for device in pmos) == ["A", "B", "C"]
     assert all(device[1] == "Y" and device[3] == device[4] == "VDD" for device in pmos)
     assert len(nmos) + len(pmos) == sum(line.startswith("X") for line in text.splitlines())
+
+
+def test_nand4_schematic():
+    text = schematic(circuits()["keel_hv_nand4_1"])
+    nmos = devices(text, "sg13_hv_nmos")
+    assert [device[6] for device in nmos] == ["w=1.2u", "w=1.02u", "w=0.865u", "w=0.735u"]
+    assert [device[2] for device in nmos] == ["D", "C", "B", "A"]
+    assert nmos[0][3] == "VSS" and nmos[3][1] == "Y"
+    assert all(inner[1] == outer[3] for inner, outer in zip(nmos, nmos[1:]))
+    pmos = devices(text, "sg13_hv_pmos")
+    assert sorted(device[2] for device in pmos) == ["A", "B", "C", "D"]
+    assert all(device[1] == "Y" and device[3] == "VDD" and device[6] == "w=1.8u" for device in pmos)
+
+
+def test_nor3_schematic_tapers_the_pmos_chain_from_vdd():
+    text = schematic(circuits()["keel_hv_nor3_1"])
+    assert "* pmos chain, alpha = 0.85, widths from the rail: 2.7u 2.295u 1.95u" in text
+    pmos = devices(text, "sg13_hv_pmos")
+    assert [device[6] for device in pmos] == ["w=2.7u", "w=2.295u", "w=1.95u"]
+    assert [device[2] for device in pmos] == ["C", "B", "A"]
+    assert pmos[0][3] == "VDD" and pmos[2][1] == "Y"
+    assert all(inner[1] == outer[3] for inner, outer in zip(pmos, pmos[1:]))
+    assert all(device[4] == "VDD" and device[7] == "l=0.4u" for device in pmos)
+    nmos = devices(text, "sg13_hv_nmos")
+    assert sorted(device[2] for device in nmos) == ["A", "B", "C"]
+    assert all(device[1] == "Y" and device[3] == device[4] == "VSS" and device[6] == "w=0.8u" for device in nmos)
+
+
+def test_buffer_schematic():
+    text = schematic(circuits()["keel_hv_buf_1"])
+    assert ".subckt keel_hv_buf_1 A X VDD VSS" in text
+    rows = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert [rows[name][1:4] for name in ("XN0", "XP0")] == [["a_n", "A", "VSS"], ["a_n", "A", "VDD"]]
+    assert [rows[name][1:4] for name in ("XN1", "XP1")] == [["X", "a_n", "VSS"], ["X", "a_n", "VDD"]]
+    assert [rows[name][6] for name in ("XN0", "XP0", "XN1", "XP1")] == ["w=0.5u", "w=1.1u", "w=0.8u", "w=1.8u"]

@@ -1,9 +1,12 @@
-from keel.cells.logic import inverter, nand
+from keel.cells.logic import buffer, inverter, nand, nor
 from keel.cells.tap import tap
 
 GENERATORS = {
     "keel_hv_inv_1": lambda: inverter("keel_hv_inv_1"),
+    "keel_hv_buf_1": lambda: buffer("keel_hv_buf_1", 5),
     "keel_hv_nand3_1": lambda: nand("keel_hv_nand3_1", 7),
+    "keel_hv_nand4_1": lambda: nand("keel_hv_nand4_1", 9),
+    "keel_hv_nor3_1": lambda: nor("keel_hv_nor3_1", 7),
     "keel_hv_tap_1": lambda: tap("keel_hv_tap_1"),
 }
 

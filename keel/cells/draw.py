@@ -125,14 +125,25 @@ def strip(sheet, kind, left, items, length):
             return T.nmos_bottom, snap(T.nmos_bottom + width)
         return snap(T.pmos_top - width), T.pmos_top
 
-    for previous, item in zip([None] + items[:-1], items):
+    # A contact between gates of unequal width keeps its cut Cnt.c clear of the Activ step, which
+    # itself stays Gat.d clear of the narrower gate.
+    stepped = T.step_short_of_narrower + T.cont_in_activ
+    for index, item in enumerate(items):
+        previous = items[index - 1] if index > 0 else None
+        following = items[index + 1] if index + 1 < len(items) else None
         if isinstance(item, Contact):
-            item.x0 = snap(left + T.cont_in_activ if previous is None else previous.x1 + T.cont_to_gate)
+            if previous is None:
+                item.x0 = snap(left + T.cont_in_activ)
+            else:
+                narrower = isinstance(following, Gate) and previous.width < following.width
+                item.x0 = snap(previous.x1 + (stepped if narrower else T.cont_to_gate))
         else:
             if isinstance(previous, Gate):
                 item.x0 = snap(previous.x1 + T.stack_gap)
             else:
-                item.x0 = snap(previous.x0 + T.cont + T.cont_to_gate)
+                before = items[index - 2] if index > 1 else None
+                narrower = isinstance(before, Gate) and item.width < before.width
+                item.x0 = snap(previous.x0 + T.cont + (stepped if narrower else T.cont_to_gate))
             item.x1 = snap(item.x0 + length)
             item.y0, item.y1 = span(item.width)
 
@@ -143,6 +154,14 @@ def strip(sheet, kind, left, items, length):
             item.y0, item.y1 = span(width)
             x0 = neighbours[0].x1 if index > 0 else item.x0 - T.cont_in_activ
             x1 = items[index + 1].x0 if index + 1 < len(items) else item.x0 + T.cont + T.cont_in_activ
+            if len(neighbours) == 2 and neighbours[0].width != neighbours[1].width:
+                narrow = min(neighbours, key=lambda gate: gate.width)
+                low, high = span(narrow.width)
+                sheet.box(layers.ACTIV, x0, low, x1, high)
+                if narrow is neighbours[0]:
+                    x0 = snap(x0 + T.step_short_of_narrower)
+                else:
+                    x1 = snap(x1 - T.step_short_of_narrower)
             sheet.box(layers.ACTIV, x0, item.y0, x1, item.y1)
             item.cuts = cut_rows(item.y0, item.y1)
             for bottom in item.cuts:
@@ -169,7 +188,7 @@ def gate_poly(sheet, lower, upper, pad_x, pad_y):
     """One input's GatPoly: the NMOS gate, the PMOS gate, the joint between them and the contact pad."""
     half_pad = T.cont / 2 + T.cont_in_poly
     joint_bottom = snap(T.nmos_top + 0.07)
-    joint_top = snap(upper.y0 - 0.10)
+    joint_top = snap(T.pmos_bottom - 0.10)
     sheet.box(layers.GATPOLY, lower.x0, snap(lower.y0 - T.poly_endcap), lower.x1, joint_bottom)
     sheet.box(layers.GATPOLY, min(lower.x0, upper.x0), joint_bottom, max(lower.x1, upper.x1), joint_top)
     sheet.box(layers.GATPOLY, upper.x0, joint_top, upper.x1, snap(upper.y1 + T.poly_endcap))

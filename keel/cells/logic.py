@@ -1,14 +1,27 @@
-from keel import stack
+from keel import layers, stack
 from keel.cells.draw import Contact, Gate, Sheet, frame, gate_poly, strip
 from keel.template import TEMPLATE as T, snap
 
 PAD_Y = snap(T.nmos_top + T.poly_cont_to_activ + T.cont / 2)
+UPPER_PAD_Y = snap(T.pmos_bottom - T.poly_cont_to_activ - T.cont / 2)
 PIN_BOTTOM = 0.46
 VIA_HALF = 0.105
+BAR_GAP = 0.21
+BAR_HEIGHT = 0.26
 
 
 def pin_top():
     return snap(PAD_Y + T.cont / 2 + T.metal1_endcap)
+
+
+def lower_pins():
+    """Pins over the NMOS band, pads just above it (cells with an NMOS chain)."""
+    return PAD_Y, (PIN_BOTTOM, pin_top())
+
+
+def upper_pins():
+    """Pins over the PMOS band, pads just below it (cells with a PMOS chain)."""
+    return UPPER_PAD_Y, (snap(UPPER_PAD_Y - T.cont / 2 - T.metal1_endcap), snap(T.row_height - PIN_BOTTOM))
 
 
 def centred_left(sheet, span):
@@ -20,31 +33,32 @@ def strip_span(kind, items, length):
     return strip(Sheet("scratch", 100.0), kind, 0.0, items, length)
 
 
-def input_pins(sheet, gates, lowers, uppers, tracks, left_limit, right_limit):
-    """Pad and Metal1 pin of each input, the pin on a free Metal2 track over the NMOS gates.
+def input_pins(sheet, gates, lowers, uppers, anchors, tracks, left_limit, right_limit, pins):
+    """Pad and Metal1 pin of each input, the pin on the free Metal2 track nearest its anchor gate.
 
     The pad moves off its gate's centre where the track lies nearer a neighbouring gate, and stays
     Gat.b (0.18 um) clear of the neighbours' poly."""
+    pad_y, (pin_bottom, pin_top_y) = pins
     half_pad = T.cont / 2 + T.cont_in_poly
-    free = [t for t in tracks if left_limit + VIA_HALF <= t <= right_limit - VIA_HALF]
+    free = [t for t in tracks if left_limit + VIA_HALF - 1e-9 <= t <= right_limit - VIA_HALF + 1e-9]
     if len(free) < len(gates):
         raise ValueError(f"{sheet.name}: {len(free)} Metal2 tracks for {len(gates)} inputs")
     chosen = []
-    for index, lower in enumerate(lowers):
-        track = min(free, key=lambda t: abs(t - lower.centre))
+    for anchor in anchors:
+        track = min(free, key=lambda t: abs(t - anchor.centre))
         free.remove(track)
         chosen.append(track)
     boxes = []
-    for index, (name, lower, upper, track) in enumerate(zip(gates, lowers, uppers, chosen)):
-        low, high = lower.x0 - half_pad + T.cont / 2, lower.x1 + half_pad - T.cont / 2
+    for index, (lower, upper, track) in enumerate(zip(lowers, uppers, chosen)):
+        anchor = anchors[index]
+        low, high = anchor.x0 - half_pad + T.cont / 2, anchor.x1 + half_pad - T.cont / 2
         if index > 0:
             low = max(low, max(lowers[index - 1].x1, uppers[index - 1].x1) + T.poly_space + half_pad)
         if index + 1 < len(lowers):
             high = min(high, min(lowers[index + 1].x0, uppers[index + 1].x0) - T.poly_space - half_pad)
         pad_x = snap(min(max(track, low), high))
-        cut = gate_poly(sheet, lower, upper, pad_x, PAD_Y)
-        box = (snap(min(track - VIA_HALF, cut[0])), PIN_BOTTOM, snap(max(track + VIA_HALF, cut[2])), pin_top())
-        boxes.append(box)
+        cut = gate_poly(sheet, lower, upper, pad_x, pad_y)
+        boxes.append((snap(min(track - VIA_HALF, cut[0])), pin_bottom, snap(max(track + VIA_HALF, cut[2])), pin_top_y))
     for index in range(len(boxes) - 1):
         if boxes[index + 1][0] - boxes[index][2] < T.metal1_space - 1e-9:
             raise ValueError(f"{sheet.name}: pins {gates[index]} and {gates[index + 1]} are too close")
@@ -75,8 +89,8 @@ def inverter(cell):
     tracks = T.metal2_tracks(sheet.width)
     output_track = tracks[-1]
     output_left = min(lower[2].x0, upper[2].x0)
-    input_pins(sheet, ["A"], [lower[1]], [upper[1]], tracks[:-1],
-               lower[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space)
+    input_pins(sheet, ["A"], [lower[1]], [upper[1]], [lower[1]], tracks[:-1],
+               lower[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space, lower_pins())
     sheet.pin("Y", (output_left, lower[2].metal[1], snap(max(output_track + VIA_HALF, lower[2].x0 + T.cont)), upper[2].metal[3]))
     return sheet
 
@@ -89,17 +103,9 @@ def nand(cell, sites):
     widths, gates = chain.widths(), chain.gates()
     wp = stack.single(cell, "pmos")
     lower = [Contact("VSS")] + [Gate(name, width) for name, width in zip(gates, widths)] + [Contact("Y")]
-    upper = [Contact("VDD")]
-    for index, name in enumerate(gates):
-        upper += [Gate(name, wp), Contact("Y" if index % 2 == 0 else "VDD")]
-    if upper[-1].net != "Y":
-        raise ValueError(f"{cell}: the PMOS strip must end on Y")
+    upper = alternating(gates, wp, "VDD")
     strip(sheet, "nmos", centred_left(sheet, strip_span("nmos", lower, T.nmos_length)), lower, T.nmos_length)
-    middle = snap((lower[1].centre + lower[-2].centre) / 2)
-    pitch = T.pmos_length + 2 * T.cont_to_gate + T.cont
-    first_pmos = middle - pitch * (len(gates) - 1) / 2
-    strip(sheet, "pmos", snap(first_pmos - T.pmos_length / 2 - T.cont_to_gate - T.cont - T.cont_in_activ),
-          upper, T.pmos_length)
+    strip(sheet, "pmos", aligned_left(lower, len(gates), T.pmos_length), upper, T.pmos_length)
 
     rail_strip(sheet, lower[0], "VSS")
     for contact in upper[0::2]:
@@ -110,15 +116,112 @@ def nand(cell, sites):
     drain = lower[-1]
     output_track = max(t for t in tracks if t + VIA_HALF <= drain.x0 + T.cont)
     output_left = snap(min(output_track - VIA_HALF, drain.x0))
-    input_pins(sheet, gates, lower[1:-1], upper[1::2], tracks,
-               lower[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space)
+    input_pins(sheet, gates, lower[1:-1], upper[1::2], lower[1:-1], tracks,
+               lower[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space, lower_pins())
 
-    bar_bottom = snap(pin_top() + 0.21)
-    bar_top = snap(bar_bottom + 0.26)
-    outputs = [contact for contact in upper[2::2] if contact.net == "Y"]
+    bar_bottom = snap(pin_top() + BAR_GAP)
+    bar_top = snap(bar_bottom + BAR_HEIGHT)
+    outputs = [contact for contact in upper[0::2] if contact.net == "Y"]
     boxes = [(output_left, drain.metal[1], snap(drain.x0 + T.cont), bar_top),
              (outputs[0].x0, bar_bottom, snap(drain.x0 + T.cont), bar_top)]
     for contact in outputs:
         boxes.append((contact.x0, bar_bottom, contact.x0 + T.cont, contact.metal[3]))
     sheet.pin("Y", *boxes)
+    return sheet
+
+
+def nor(cell, sites):
+    """PMOS chain from VDD (last input) to Y (input A); NMOS devices in parallel, VSS and Y contacts alternating.
+
+    The pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains
+    meet on a bar under them."""
+    sheet = Sheet(cell, sites * T.site_width)
+    frame(sheet)
+    chain = stack.chain(cell, "pmos")
+    widths, gates = chain.widths(), chain.gates()
+    wn = stack.single(cell, "nmos")
+    upper = [Contact("VDD")] + [Gate(name, width) for name, width in zip(gates, widths)] + [Contact("Y")]
+    lower = alternating(gates, wn, "VSS")
+    strip(sheet, "pmos", centred_left(sheet, strip_span("pmos", upper, T.pmos_length)), upper, T.pmos_length)
+    strip(sheet, "nmos", aligned_left(upper, len(gates), T.nmos_length), lower, T.nmos_length)
+
+    rail_strip(sheet, upper[0], "VDD")
+    for contact in lower[0::2]:
+        if contact.net == "VSS":
+            rail_strip(sheet, contact, "VSS")
+
+    pins = upper_pins()
+    tracks = T.metal2_tracks(sheet.width)
+    drain = upper[-1]
+    output_track = max(t for t in tracks if t + VIA_HALF <= drain.x0 + T.cont)
+    output_left = snap(min(output_track - VIA_HALF, drain.x0))
+    input_pins(sheet, gates, lower[1::2], upper[1:-1], upper[1:-1], tracks,
+               upper[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space, pins)
+
+    bar_top = snap(pins[1][0] - BAR_GAP)
+    bar_bottom = snap(bar_top - BAR_HEIGHT)
+    outputs = [contact for contact in lower[0::2] if contact.net == "Y"]
+    right = snap(max([drain.x0 + T.cont] + [contact.x0 + T.cont for contact in outputs]))
+    boxes = [(output_left, bar_bottom, snap(drain.x0 + T.cont), drain.metal[3]),
+             (min([output_left] + [contact.x0 for contact in outputs]), bar_bottom, right, bar_top)]
+    for contact in outputs:
+        boxes.append((contact.x0, contact.metal[1], contact.x0 + T.cont, bar_top))
+    sheet.pin("Y", *boxes)
+    return sheet
+
+
+def alternating(gates, width, rail):
+    """Parallel devices sharing contacts, rail and Y alternating, with Y at the right-hand end."""
+    nets = [rail, "Y"] if len(gates) % 2 else ["Y", rail]
+    items = [Contact(nets[0])]
+    for index, name in enumerate(gates):
+        items += [Gate(name, width), Contact(nets[(index + 1) % 2])]
+    if items[-1].net != "Y":
+        raise ValueError(f"the {rail} side strip must end on Y")
+    return items
+
+
+def aligned_left(chain_items, count, length):
+    """Left edge of a parallel strip whose gates are centred under the chain's gates."""
+    middle = snap((chain_items[1].centre + chain_items[-2].centre) / 2)
+    pitch = length + 2 * T.cont_to_gate + T.cont
+    first = middle - pitch * (count - 1) / 2
+    return snap(first - length / 2 - T.cont_to_gate - T.cont - T.cont_in_activ)
+
+
+def buffer(cell, sites):
+    """Two inverters sharing the rail contacts. The inner net a_n runs from the left-hand drains
+    over the input pin to a pad above the NMOS band, so stage 2's pad sits higher than A's."""
+    sheet = Sheet(cell, sites * T.site_width)
+    frame(sheet)
+    first = f"{cell}.stage1"
+    lower = [Contact("a_n"), Gate("A", stack.single(first, "nmos")), Contact("VSS"),
+             Gate("a_n", stack.single(cell, "nmos")), Contact("X")]
+    upper = [Contact("a_n"), Gate("A", stack.single(first, "pmos")), Contact("VDD"),
+             Gate("a_n", stack.single(cell, "pmos")), Contact("X")]
+    # Both strips start at one edge, so the a_n drains line up and leave room for A's track.
+    left = centred_left(sheet, strip_span("nmos", lower, T.nmos_length))
+    strip(sheet, "nmos", left, lower, T.nmos_length)
+    strip(sheet, "pmos", left, upper, T.pmos_length)
+    rail_strip(sheet, lower[2], "VSS")
+    rail_strip(sheet, upper[2], "VDD")
+
+    tracks = T.metal2_tracks(sheet.width)
+    inner_left = min(lower[0].x0, upper[0].x0)
+    inner_right = snap(max(lower[0].x0, upper[0].x0) + T.cont)
+    input_pins(sheet, ["A"], [lower[1]], [upper[1]], [lower[1]], tracks,
+               inner_right + T.metal1_space, lower[2].x0 - T.metal1_space, lower_pins())
+
+    bar_bottom = snap(pin_top() + BAR_GAP)
+    bar_top = snap(bar_bottom + BAR_HEIGHT)
+    pad_y = snap((bar_bottom + bar_top) / 2)
+    pad_x = snap(min(lower[3].x0, upper[3].x0) + T.cont / 2 + T.cont_in_poly)
+    cut = gate_poly(sheet, lower[3], upper[3], pad_x, pad_y)
+    sheet.box(layers.METAL1, inner_left, lower[0].metal[1], inner_right, upper[0].metal[3])
+    sheet.box(layers.METAL1, inner_left, bar_bottom, snap(cut[2] + T.metal1_endcap), bar_top)
+
+    drains = (lower[4], upper[4])
+    output_track = max(t for t in tracks if t - VIA_HALF >= cut[2] + T.metal1_endcap + T.metal1_space)
+    sheet.pin("X", (snap(min([drain.x0 for drain in drains] + [output_track - VIA_HALF])), lower[4].metal[1],
+                    snap(max([drain.x0 + T.cont for drain in drains] + [output_track + VIA_HALF])), upper[4].metal[3]))
     return sheet

@@ -1,9 +1,10 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all cells views signoff unit test clean
+.PHONY: all cells check-taper views signoff unit test clean
 
 all: $(PYTHON)
 	$(MAKE) cells
+	$(MAKE) check-taper
 	$(MAKE) signoff
 
 $(PYTHON): requirements.txt tools/venv.sh
@@ -11,6 +12,9 @@ $(PYTHON): requirements.txt tools/venv.sh
 
 cells: $(PYTHON)
 	$(PYTHON) -m keel.build cells
+
+check-taper: $(PYTHON)
+	$(PYTHON) -m keel.check_taper build/gds
 
 views:
 	mkdir -p cells lef

@@ -25,13 +25,34 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - 7.87
      - sg13g2_inv_1, 5.4432
      - NMOS 0.80, PMOS 1.80
+   * - keel_hv_buf_1
+     - X = A
+     - 5
+     - 13.104
+     - none
+     - sg13g2_buf_1, 7.2576
+     - first stage NMOS 0.50, PMOS 1.10, output stage NMOS 0.80, PMOS 1.80
    * - keel_hv_nand3_1
      - Y = !(A & B & C)
      - 7
      - 18.346
      - 18.35
      - sg13g2_nand3_1, 9.072
-     - NMOS chain 1.20, 1.02, 0.865 from the rail (alpha = 0.85), PMOS 1.80 each
+     - NMOS chain 1.20, 1.02, 0.865 from VSS (alpha = 0.85), PMOS 1.80 each
+   * - keel_hv_nand4_1
+     - Y = !(A & B & C & D)
+     - 9
+     - 23.587
+     - 23.59
+     - sg13g2_nand4_1, 10.8864
+     - NMOS chain 1.20, 1.02, 0.865, 0.735 from VSS (alpha = 0.85), PMOS 1.80 each
+   * - keel_hv_nor3_1
+     - Y = !(A | B | C)
+     - 7
+     - 18.346
+     - 18.35
+     - sg13g2_nor3_1, 9.072
+     - PMOS chain 2.70, 2.295, 1.95 from VDD (alpha = 0.85), NMOS 0.80 each
    * - keel_hv_tap_1
      - NWell and substrate ties
      - 2
@@ -40,7 +61,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - none
      - ptap and ntap
 
-keel_hv_nand3_1 keeps alpha = 0.85 until the taper study picks its value. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut.
+Every chain keeps alpha = 0.85 until the taper study picks its value. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut.
 
 Cells still to come
 -------------------
@@ -52,12 +73,6 @@ Each of these is on signoff/pending until it is drawn and signed off.
 
    * - cell
      - function
-   * - keel_hv_buf_1
-     - X = A
-   * - keel_hv_nand4_1
-     - Y = !(A & B & C & D), NMOS chain 4 high
-   * - keel_hv_nor3_1
-     - Y = !(A | B | C), PMOS chain 3 high
    * - keel_hv_tie_1
      - HI = 1 and LO = 0, each through its own device
    * - keel_hv_fill_1, keel_hv_fill_2

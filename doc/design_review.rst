@@ -3,7 +3,7 @@ Design review findings
 
 The plan had one design review before any design work, with nine findings (R1 to R9). We keep each one here with the test or run that covers it and where that stands.
 
-The project now builds the row template, keel_hv_inv_1, keel_hv_nand3_1 (alpha = 0.85 until the taper study picks it) and keel_hv_tap_1, with schematics, LEF and Verilog function models, and CI runs ``signoff run signoff/keel_hv.toml``. There is no taper geometry check, reversed-taper fault, characterisation, Liberty, taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
+The project now builds the row template and six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1, every chain at alpha = 0.85 until the taper study picks it), with schematics, LEF and Verilog function models, the taper geometry check (``make check-taper``) and the reversed-taper fault. CI runs ``signoff run signoff/keel_hv.toml``. There is no characterisation, Liberty, taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
      - The planted reversed taper changed only the layout. LVS then failed and ``signoff extract`` wrote no netlist, so a geometry check that read the extracted netlist could only report a missing file.
      - One width table (keel/stack.py) feeds the schematic and the layout, and the patch reverses that table, so LVS stays clean. The geometry check reads the drawn GDS with KLayout.
      - the reversed-taper [[fault]] (build = "make cells", command = "make check-taper") and the check's unit tests
-     - The width table is in place and both the schematic writer and the layout generator read it. The check and the fault come with the second part, listed as keel:check-taper and keel_hv:faults.
+     - Covered now. ``make check-taper`` (keel/check_taper.py) reads each chain's gate widths from the drawn GDS and holds them to W_0 alpha^i, which it works out from the table's w0 and alpha and not from the list that feeds the generators. tests/faults/reversed_taper.patch reverses that list, and in ``signoff run`` the faults check passes with the fault caught: ``make check-taper`` exits non-zero and prints "reversed chain, widths rise from" for all three chains. A reversed copy built with ``make cells views`` was clean in ``signoff run --only drc,lvs,abutment``, so only the geometry check catches it. tests/test_taper_extract.py compares the widths that the check reads with the w= of ``signoff extract`` on the same layouts.
    * - R2
      - high
      - fill_4 and decap_4, and fill_8 and decap_8, had equal widths. OpenROAD's filler placement only uses the first master of each width, so the routed block could never use every row cell.
@@ -53,7 +53,7 @@ First review
      - Sixteen row cells give 16 x 33 = 528 junctions, and a landing run lays at most 500.
      - At most 15 row cells while we can. Past that, the documentation names the junctions that only a release run lays.
      - ``signoff`` abutment, which notes any junction it did not lay
-     - Covered now. The three row cells give 3 x (2 x 3 + 1) = 21 junctions, well under 500, so every landing run lays them all.
+     - Covered now. The six row cells give 6 x (2 x 6 + 1) = 78 junctions, well under 500, and the abutment check of ``signoff run`` reports no violation on 78 side-by-side junctions, so every landing run lays them all.
    * - R7
      - medium
      - The 2-core column of the CI budget was not derived from the 8-core one. With far more jobs than cores, the total on 2 cores passed 60 minutes.
@@ -73,7 +73,7 @@ First review
      - a study unit test on the edge chosen for each stack
      - No study yet. Listed as keel:study:edge.
 
-The models checks have no Liberty to read yet and are listed as keel_hv:liberty, keel_hv:arcs and keel_hv:logic.
+The logic check of ``signoff run`` simulates each cell's transistors against its Verilog model and passes for all five logic cells at tt and ss. The liberty and arcs checks have no Liberty to read yet and are listed as keel_hv:liberty and keel_hv:arcs.
 
 Second review
 -------------

@@ -1,0 +1,186 @@
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from keel import layers, stack
+from keel.template import snap
+
+ROUNDING = 0.0025
+SLACK = 1e-6
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class TaperError(Exception):
+    pass
+
+
+def expected(chain):
+    """W0 alpha^i from the rail, before rounding to the grid.
+
+    Worked out from w0 and alpha rather than through Chain.widths(), so a fault in the list that
+    feeds the cell generators cannot pass here as well."""
+    return [chain.w0 * chain.alpha ** i for i in range(chain.height)]
+
+
+# LAYOUT
+
+def read(path, cell):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TaperError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TaperError(f"{path}: unreadable ({error})") from None
+    top = layout.cell(cell)
+    if top is None or not top.is_top():
+        found = ", ".join(sorted(c.name for c in layout.top_cells())) or "none"
+        raise TaperError(f"{path}: no top cell {cell} (top cells: {found})")
+
+    def region(pair):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+
+    return layout, region
+
+
+def series_runs(island, gates, contacts):
+    """Gates of one Activ island in order of x, split wherever a contact sits between two of them.
+
+    Each run comes with the contacts of its left and right end."""
+    gates = sorted(gates, key=lambda gate: gate.bbox().left)
+    edges = [island.bbox().left] + [x for gate in gates for x in (gate.bbox().left, gate.bbox().right)] + [island.bbox().right]
+    segments = [db.Region() for _ in range(len(gates) + 1)]
+    for contact in contacts.each():
+        middle = contact.bbox().center().x
+        for index in range(len(segments)):
+            if edges[2 * index] <= middle <= edges[2 * index + 1]:
+                segments[index].insert(contact)
+
+    runs, start = [], 0
+    for index in range(1, len(gates) + 1):
+        if index == len(gates) or not segments[index].is_empty():
+            runs.append((gates[start:index], segments[start], segments[index]))
+            start = index
+    return runs
+
+
+def measure(path, chain):
+    """Drawn widths of the chain's devices in um, from the rail to the output."""
+    if chain.kind not in RAILS:
+        raise TaperError(f"{chain.name}: unknown device kind {chain.kind!r}")
+    layout, region = read(path, chain.cell)
+    rail = RAILS[chain.kind]
+
+    # DEVICES OF THIS KIND
+    activ, nwell = region(layers.ACTIV), region(layers.NWELL)
+    activ = (activ & nwell if chain.kind == "pmos" else activ - nwell).merged()
+    gates = region(layers.GATPOLY) & activ
+    contacts = region(layers.CONT) & activ
+
+    # SERIES RUNS
+    chains = []
+    for island in activ.each():
+        inside = db.Region(island)
+        for run in series_runs(island, list((gates & inside).each()), contacts & inside):
+            if len(run[0]) >= 2:
+                chains.append(run)
+    if not chains:
+        raise TaperError(f"{chain.name}: no chain found in {path}")
+    if len(chains) > 1:
+        raise TaperError(f"{chain.name}: {len(chains)} series {chain.kind} chains in {path}, the table holds one")
+    run, left, right = chains[0]
+
+    # RAIL END
+    boundary = region(layers.DIGIBND).bbox()
+    if boundary.empty():
+        raise TaperError(f"{chain.name}: no DigiBnd in {path}, so the {rail} rail cannot be found")
+    y = boundary.bottom if chain.kind == "nmos" else boundary.top
+    rail_metal = region(layers.METAL1).interacting(db.Region(db.Box(boundary.left, y - 1, boundary.right, y + 1)))
+    on_rail = [not ends.is_empty() and not rail_metal.interacting(ends).is_empty() for ends in (left, right)]
+    if on_rail[0] == on_rail[1]:
+        which = "both ends" if on_rail[0] else "neither end"
+        raise TaperError(f"{chain.name}: cannot tell the rail end, Metal1 of {which} reaches {rail}")
+    if on_rail[1]:
+        run = run[::-1]
+
+    widths = []
+    for gate in run:
+        if not gate.is_box():
+            raise TaperError(f"{chain.name}: the gate at x = {gate.bbox().center().x * layout.dbu:.3f} um is not a rectangle")
+        widths.append(round(gate.bbox().height() * layout.dbu, 6))
+    return widths
+
+
+# JUDGEMENT
+
+def judge(chain, widths):
+    """Failures of the measured widths against the table, as sentences."""
+    rail = RAILS.get(chain.kind, chain.kind)
+    ideal = expected(chain)
+    table = " ".join(f"{snap(value):.3f}" for value in ideal)
+    drawn = " ".join(f"{value:.3f}" for value in widths)
+    if chain.height < 2:
+        return [f"{chain.name}: the table gives {chain.height} device(s), a chain needs two or more"]
+    if len(widths) != chain.height:
+        return [f"{chain.name}: found {len(widths)} devices in series, the table has {chain.height}"]
+
+    tapers = len({snap(value) for value in ideal}) > 1
+    steps = list(zip(widths, widths[1:]))
+    if tapers and all(outer > inner + SLACK for inner, outer in steps):
+        return [f"{chain.name}: reversed chain, widths rise from {rail} ({drawn} um) where the table falls ({table} um)"]
+    if tapers and all(abs(outer - inner) <= SLACK for inner, outer in steps):
+        return [f"{chain.name}: equal widths ({drawn} um) where the table tapers ({table} um)"]
+
+    failures = []
+    for index, (width, value) in enumerate(zip(widths, ideal)):
+        if not abs(width - value) <= ROUNDING + SLACK:
+            failures.append(f"{chain.name}: W{index} (input {chain.inputs[-1 - index]}, device {index + 1} from {rail}) "
+                            f"is {width:.3f} um, the table gives {value:.4f} um "
+                            f"({chain.w0} x {chain.alpha}^{index}, within {ROUNDING * 1000} nm)")
+    for index, (inner, outer) in enumerate(steps):
+        if outer > inner + SLACK:
+            failures.append(f"{chain.name}: W{index + 1} ({outer:.3f} um) is wider than W{index} ({inner:.3f} um) "
+                            f"next to it towards {rail}")
+    return failures
+
+
+def check(folder, chain):
+    """Report line and failures of one chain. Every error counts as a failure."""
+    rail = RAILS.get(chain.kind, chain.kind)
+    head = f"{chain.name}  alpha {chain.alpha}"
+    try:
+        widths = measure(pathlib.Path(folder) / f"{chain.cell}.gds", chain)
+        failures = judge(chain, widths)
+    except TaperError as error:
+        return f"{head}  no widths  FAILED", [str(error)]
+    except Exception as error:
+        return f"{head}  no widths  FAILED", [f"{chain.name}: {type(error).__name__}: {error}"]
+    drawn = " ".join(f"{value:.3f}" for value in widths)
+    return f"{head}  widths from {rail}: {drawn} um  {'FAILED' if failures else 'ok'}", failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m keel.check_taper",
+                                     description="Check the drawn widths of every tapered chain against the width table.")
+    parser.add_argument("gds", type=pathlib.Path, help="folder of CELL.gds files")
+    options = parser.parse_args(argv)
+    if not stack.CHAINS:
+        print("the width table holds no chains, so there is nothing to check")
+        return 1
+
+    failed = 0
+    for chain in stack.CHAINS:
+        line, failures = check(options.gds, chain)
+        print(line)
+        for failure in failures:
+            print(f"  {failure}")
+        failed += bool(failures)
+    print(f"taper: {failed} of {len(stack.CHAINS)} chains failed" if failed else f"taper: {len(stack.CHAINS)} chains ok")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,6 +10,7 @@ On a fresh machine two commands do all the set-up and the work:
 |---|---|
 | `make` | makes the venv if it is missing, builds the library (`make cells`) and signs it off (`make signoff`) |
 | `make test` | runs the unit tests, then the same build and `signoff run signoff/keel_hv.toml` |
+| `make check-taper` | reads every tapered chain's gate widths from build/gds/ and holds them to the width table (part of `make`) |
 | `make views` | copies the built schematics, Verilog and LEF into cells/ and lef/ for committing |
 | `make clean` | removes build/ except the tool venv |
 
@@ -28,10 +29,10 @@ signoff/keel_hv.limits.toml must equal the locked copy of the specification. It 
 
 | folder | contents |
 |---|---|
-| keel/ | row template, layer map, width table, circuits, schematic writer, layout generators, LEF and Verilog writers |
+| keel/ | row template, layer map, width table, circuits, schematic writer, layout generators, LEF and Verilog writers, taper geometry check |
 | cells/ | committed schematics (CELL.spice) and Verilog (CELL.v), generated |
 | lef/ | committed LEF views, generated |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and results |
 | tools/ | venv set-up (tools/venv.sh) |
-| tests/ | unit tests, with inputs we write in tests/cases/ and files from elsewhere in tests/fixtures/ |
+| tests/ | unit tests, with inputs we write in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |

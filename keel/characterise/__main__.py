@@ -1,0 +1,198 @@
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import sys
+import time
+import tomllib
+
+import klayout.db as db
+
+from keel import layers, stack
+from keel.circuits import circuits
+from keel.characterise import deck, grid, logic
+from keel.characterise.run import SETTLED, Job, JobError, execute, parse_arc, parse_leakage
+
+LIMITS = pathlib.Path("signoff/keel_hv.limits.toml")
+# A supply current this small in the wrong direction is solver noise, so its magnitude is kept.
+LEAKAGE_FLOOR_NW = 1e-6
+
+
+def corners(path=LIMITS, names=None):
+    found = tomllib.loads(pathlib.Path(path).read_text()).get("corner", [])
+    by_name = {corner["name"]: corner for corner in found}
+    for name in names or by_name:
+        if name not in by_name:
+            raise ValueError(f"no corner {name} in {path}")
+    return [by_name[name] for name in (names or by_name)]
+
+
+def area(gds, cell):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    box = db.Region(top.begin_shapes_rec(layout.layer(*layers.PRBOUNDARY))).bbox()
+    if box.empty():
+        raise ValueError(f"{gds}: {cell} has no prBoundary")
+    return round(box.width() * box.height() * layout.dbu ** 2, 6)
+
+
+# JOBS
+
+class Plan:
+    def __init__(self, build, corner_list, names, slews, loads):
+        self.build = pathlib.Path(build)
+        self.corners = corner_list
+        self.circuits = {name: circuits()[name] for name in names}
+        self.slews, self.loads = grid.check_grid(slews, loads)
+        self.jobs = []
+        for corner in corner_list:
+            for name, circuit in self.circuits.items():
+                self.add(corner, name, circuit)
+
+    def netlist(self, name):
+        path = (self.build / "extracted" / f"{name}.spice").resolve()
+        if not path.is_file():
+            raise JobError(f"{path.name}: no extracted netlist; run signoff extract first")
+        return path, deck.ports(path.read_text(), name)
+
+    def add(self, corner, name, circuit):
+        path, port_list = self.netlist(name)
+        for output, text in circuit.function.items():
+            for pin in circuit.inputs:
+                sides = logic.sensitising(text, circuit.inputs, pin)
+                if not sides:
+                    continue
+                job = Job(f"{corner['name']}/{name}/{pin}_{output}",
+                          deck.arc_deck(name, path, port_list, corner, pin, output, sides, self.slews, self.loads), "arc")
+                job.arc = (name, pin, output, sides, corner)
+                self.jobs.append(job)
+        input_states = logic.states(list(circuit.inputs))
+        job = Job(f"{corner['name']}/{name}/leakage",
+                  deck.leakage_deck(name, path, port_list, corner, circuit.inputs, input_states), "leakage")
+        job.states = (name, input_states, corner)
+        self.jobs.append(job)
+
+
+def run_all(plan, workers):
+    def one(job):
+        return job, execute(job, plan.build / "characterise" / job.name)
+
+    start = time.monotonic()
+    texts = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for job, text in pool.map(one, plan.jobs):
+            texts[job.name] = text
+    return texts, time.monotonic() - start
+
+
+# TABLES
+
+def worst(per_state, edge, slews, loads):
+    """Index of the side state with the longest delay at each grid point of one edge."""
+    return [[max(range(len(per_state)), key=lambda state: per_state[state][edge]["d"][i][j])
+             for j in range(len(loads))] for i in range(len(slews))]
+
+
+def arc_tables(per_state, sense, corner, slews, loads, job_name):
+    vdd = corner["vdd"]
+    tables = {}
+    capacitance = {}
+    for edge in "rf":
+        pick = worst(per_state, edge, slews, loads)
+        out_rises = (sense == "positive_unate") == (edge == "r")
+        direction = "rise" if out_rises else "fall"
+        delay, slew, energy = [], [], []
+        for i, slew_ns in enumerate(slews):
+            delay.append([]), slew.append([]), energy.append([])
+            for j, load in enumerate(loads):
+                figures = {name: values[i][j] for name, values in per_state[pick[i][j]][edge].items()}
+                target = vdd if out_rises else 0.0
+                if abs(figures["v"] - target) > SETTLED * vdd:
+                    raise JobError(f"{job_name}: output at {figures['v']:.3f} V, not settled at the end of the "
+                                   f"{'rising' if edge == 'r' else 'falling'} input's window at ({i}, {j})")
+                window = deck.window_ns(slew_ns, load) * 1e-9
+                supplied = -figures["q"] - (-figures["i"]) * window
+                internal = vdd * supplied - (load * 1e-12 * vdd ** 2 if out_rises else 0.0)
+                delay[i].append(figures["d"] * 1e9)
+                slew[i].append(figures["s"] * 1e9)
+                energy[i].append(internal * 1e12)
+        tables[f"cell_{direction}"] = delay
+        tables[f"{direction}_transition"] = slew
+        tables[f"{direction}_power"] = energy
+        i, j = grid.middle(slews, loads)
+        charges = [abs(state[edge]["c"][i][j]) for state in per_state]
+        capacitance["rise_capacitance" if edge == "r" else "fall_capacitance"] = max(charges) / vdd * 1e12
+    return tables, capacitance
+
+
+def results(plan, texts, corner):
+    cells = []
+    for name, circuit in plan.circuits.items():
+        chains = {chain.kind: chain.alpha for chain in stack.CHAINS if chain.cell == name}
+        entry = {"name": name, "area": area(plan.build / "gds" / f"{name}.gds", name), "alpha": chains,
+                 "inputs": {pin: {} for pin in circuit.inputs}, "outputs": dict(circuit.function),
+                 "arcs": [], "leakage": []}
+        for job in plan.jobs:
+            if job.kind == "arc" and job.arc[0] == name and job.arc[4] is corner:
+                _, pin, output, sides, _ = job.arc
+                senses = {sense for _, sense in sides}
+                if len(senses) != 1:
+                    raise JobError(f"{job.name}: side states of both senses")
+                sense = senses.pop()
+                per_state = parse_arc(texts[job.name], job.name, len(sides), plan.slews, plan.loads, corner["vdd"])
+                tables, capacitance = arc_tables(per_state, sense, corner, plan.slews, plan.loads, job.name)
+                for key, value in capacitance.items():
+                    entry["inputs"][pin][key] = max(entry["inputs"][pin].get(key, 0.0), value)
+                entry["arcs"].append({"related": pin, "output": output, "sense": sense, **tables})
+            if job.kind == "leakage" and job.states[0] == name and job.states[2] is corner:
+                states = job.states[1]
+                currents = parse_leakage(texts[job.name], job.name, len(states))
+                for state, current in zip(states, currents):
+                    power = -current * corner["vdd"] * 1e9
+                    if power < -LEAKAGE_FLOOR_NW:
+                        raise JobError(f"{job.name}: the supply takes in {-power:.3g} nW in state {logic.when(state)}")
+                    entry["leakage"].append({"when": logic.when(state), "value": abs(power)})
+        missing = [pin for pin, figures in entry["inputs"].items() if not figures]
+        if missing:
+            raise JobError(f"{name}: no arc gave a capacitance for {', '.join(missing)}")
+        cells.append(entry)
+    return {"library": f"keel_hv_{corner['name']}", "corner": corner["name"], "process": corner["process"],
+            "vdd": float(corner["vdd"]), "temp": float(corner["temp"]),
+            "slews_ns": list(plan.slews), "loads_pf": list(plan.loads), "cells": cells}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m keel.characterise")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--build", default="build", type=pathlib.Path)
+    parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    options = parser.parse_args(argv)
+    from keel import liberty
+
+    names = options.cells or list(circuits())
+    plan = Plan(options.build, corners(names=options.corners), names, grid.SLEWS_NS, grid.LOADS_PF)
+    texts, wall = run_all(plan, options.workers)
+    for corner in plan.corners:
+        data = results(plan, texts, corner)
+        folder = options.build / "characterise"
+        (folder / f"{corner['name']}.json").write_text(json.dumps(data, indent=1) + "\n")
+        (options.build / "lib").mkdir(parents=True, exist_ok=True)
+        liberty.write(data, options.build / "lib" / f"keel_hv_{corner['name']}.lib")
+        print(f"{corner['name']}: {len(data['cells'])} cells written to {options.build / 'lib'}/keel_hv_{corner['name']}.lib")
+    cpu = sum(job.cpu_seconds for job in plan.jobs)
+    print(f"characterise: {len(plan.jobs)} ngspice jobs on {options.workers} workers, wall {wall:.1f} s, "
+          f"ngspice CPU {cpu:.1f} s, core use {100 * cpu / (wall * options.workers):.0f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (JobError, ValueError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)

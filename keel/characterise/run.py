@@ -1,0 +1,115 @@
+import dataclasses
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+FIGURES = ("d", "s", "q", "i", "v", "c")
+# The output must end each window within this share of the swing from its rail.
+SETTLED = 0.01
+
+
+class JobError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Job:
+    name: str           # CORNER/CELL/WHAT
+    deck: str
+    kind: str           # arc or leakage
+    cpu_seconds: float = 0.0
+
+
+def environment():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (pathlib.Path(root) / SPICEINIT).is_file():
+        raise JobError("PDK_ROOT does not hold the ihp-sg13g2 ngspice set-up, so no job can run")
+    if shutil.which("ngspice") is None:
+        raise JobError("ngspice is not on PATH")
+    return {**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+
+
+def execute(job, folder):
+    """Run one deck in its own folder; the log is kept there. Returns the log's text."""
+    env = environment()
+    folder = pathlib.Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(pathlib.Path(env["PDK_ROOT"]) / SPICEINIT, folder / ".spiceinit")
+    (folder / "job.sp").write_text(job.deck)
+    with open(folder / "job.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "job.sp"], cwd=folder, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    job.cpu_seconds = usage.ru_utime + usage.ru_stime
+    text = (folder / "job.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise JobError(f"{job.name}: ngspice exited with {process.returncode} (see {folder / 'job.log'})")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise JobError(f"{job.name}: ngspice reported {errors[0].strip()!r} and {len(errors) - 1} more")
+    return text
+
+
+def number(text, job_name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise JobError(f"{job_name}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise JobError(f"{job_name}: {text!r} is not finite")
+    return value
+
+
+def records(text, job_name, width):
+    """Fields of every 'keel ...' line, each line exactly width numbers long."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("keel"):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != width:
+            raise JobError(f"{job_name}: garbled result line {line.strip()!r} ({len(fields)} fields, {width} expected)")
+        found.append([number(field, job_name) for field in fields])
+    return found
+
+
+def parse_arc(text, job_name, states, slews, loads, vdd):
+    """Per state, per edge (r, f): a dict of figure to 2-D list over the grid, in SI units."""
+    width = 3 + 2 * len(FIGURES)
+    tables = [{edge: {figure: [[None] * len(loads) for _ in slews] for figure in FIGURES} for edge in "rf"}
+              for _ in range(states)]
+    for fields in records(text, job_name, width):
+        state, i, j = (int(value) for value in fields[:3])
+        if not (0 <= state < states and 0 <= i < len(slews) and 0 <= j < len(loads)):
+            raise JobError(f"{job_name}: result for state {state} at ({i}, {j}) lies outside the grid")
+        for offset, edge in ((3, "r"), (3 + len(FIGURES), "f")):
+            for k, figure in enumerate(FIGURES):
+                if tables[state][edge][figure][i][j] is not None:
+                    raise JobError(f"{job_name}: two results for state {state} at ({i}, {j})")
+                tables[state][edge][figure][i][j] = fields[offset + k]
+    for state in range(states):
+        for edge in "rf":
+            for figure in FIGURES:
+                for i, row in enumerate(tables[state][edge][figure]):
+                    for j, value in enumerate(row):
+                        if value is None:
+                            raise JobError(f"{job_name}: no result for state {state} at ({i}, {j})")
+    return tables
+
+
+def parse_leakage(text, job_name, count):
+    values = [None] * count
+    for fields in records(text, job_name, 2):
+        index = int(fields[0])
+        if not 0 <= index < count or values[index] is not None:
+            raise JobError(f"{job_name}: unexpected leakage result for state {index}")
+        values[index] = fields[1]
+    if None in values:
+        raise JobError(f"{job_name}: no leakage result for state {values.index(None)}")
+    return values

@@ -17,11 +17,11 @@ def test_library_grid_is_valid():
     assert grid.middle(grid.SLEWS_NS, grid.LOADS_PF) == grid.MIDDLE
 
 
-@pytest.mark.parametrize("slews", [(0.0099, 0.1), (0.1, 2.001)])
+@pytest.mark.parametrize("slews", [(0.0099, 0.1), (0.1, 3.2001)])
 def test_slew_just_past_the_range_fails(slews):
     with pytest.raises(ValueError, match="outside"):
         grid.check_grid(slews, LOADS)
-    grid.check_grid((0.01, 2.0), LOADS)
+    grid.check_grid((0.01, 3.2), LOADS)
 
 
 @pytest.mark.parametrize("loads", [(0.000499, 0.01), (0.01, 0.2001)])

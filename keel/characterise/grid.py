@@ -2,10 +2,10 @@ import math
 
 # Input slew (20 % to 80 %, ns) and output load (pF) of every table. The ranges cover what the
 # demonstrator block presents at both corners; doc/characterisation.rst gives the reasons.
-SLEWS_NS = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+SLEWS_NS = (0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0)
 LOADS_PF = (0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.12)
 
-SLEW_RANGE_NS = (0.01, 2.0)
+SLEW_RANGE_NS = (0.01, 3.2)
 LOAD_RANGE_PF = (0.0005, 0.2)
 
 # Entry of the tables that the Verilog delays and the pin capacitances are taken at

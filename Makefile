@@ -1,10 +1,12 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all cells check-taper views signoff unit test clean
+.PHONY: all cells check-taper extract lib views signoff unit test clean
 
 all: $(PYTHON)
 	$(MAKE) cells
 	$(MAKE) check-taper
+	$(MAKE) extract
+	$(MAKE) lib
 	$(MAKE) signoff
 
 $(PYTHON): requirements.txt tools/venv.sh
@@ -16,10 +18,18 @@ cells: $(PYTHON)
 check-taper: $(PYTHON)
 	$(PYTHON) -m keel.check_taper build/gds
 
+extract:
+	signoff extract signoff/keel_hv.toml
+
+lib: $(PYTHON)
+	$(PYTHON) -m keel.characterise
+	$(PYTHON) -m keel.build verilog --lib build/lib/keel_hv_tt.lib
+
 views:
-	mkdir -p cells lef
+	mkdir -p cells lef lib
 	cp build/schematic/*.spice build/verilog/*.v cells/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 
 signoff:
 	signoff run signoff/keel_hv.toml; status=$$?; cat signoff/pending || status=1; exit $$status

@@ -6,7 +6,7 @@ from keel import circuits, netlist
 
 
 def cells(build, names):
-    from keel import lef, verilog
+    from keel import lef
     from keel.cells import GENERATORS, draw
 
     names = names or list(GENERATORS)
@@ -17,17 +17,28 @@ def cells(build, names):
         component.write_gds(gds / f"{name}.gds", with_metadata=False)
     netlist.write(build / "schematic", names)
     lef.write(gds, build / "lef", names)
-    verilog.write(build / "verilog", [name for name in names if circuits.circuits()[name].kind == "logic"])
+
+
+def models(build, names, library_file):
+    from keel import verilog
+
+    names = names or [name for name, circuit in circuits.circuits().items() if circuit.kind == "logic"]
+    verilog.write(build / "verilog", names, library_file)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keel.build")
-    parser.add_argument("step", choices=["cells"])
+    parser.add_argument("step", choices=["cells", "verilog"])
     parser.add_argument("names", nargs="*")
     parser.add_argument("--build", default="build", type=pathlib.Path)
+    parser.add_argument("--lib", type=pathlib.Path, help="Liberty file for the specify delays (verilog step)")
     options = parser.parse_args(argv)
     if options.step == "cells":
         cells(options.build, options.names)
+    elif options.step == "verilog":
+        if options.lib is None:
+            parser.error("the verilog step needs --lib")
+        models(options.build, options.names, options.lib)
     return 0
 
 

@@ -1,0 +1,346 @@
+import math
+import pathlib
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, Define, EscapedString, Group
+
+DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWERS = ("rise_power", "fall_power")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+CHAINS = ("nmos", "pmos")
+DIGITS = 6
+
+# Liberty wants a number for the process, and the corner name goes in the operating conditions instead.
+PROCESS = 1.0
+
+
+# NUMBERS
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {value} is not a finite number")
+    return float(value)
+
+
+def text(value):
+    return f"{value:.{DIGITS}g}"
+
+
+def rounded(value):
+    return float(text(value))
+
+
+def row(values):
+    return EscapedString(", ".join(text(value) for value in values))
+
+
+def field(record, key, where):
+    if not isinstance(record, dict) or record.get(key) is None:
+        raise ValueError(f"{where}: no {key}")
+    return record[key]
+
+
+def index(results, key):
+    values = field(results, key, "library")
+    if not isinstance(values, (list, tuple)) or not values:
+        raise ValueError(f"{key}: empty index")
+    values = [number(value, key) for value in values]
+    if values[0] <= 0:
+        raise ValueError(f"{key}: {values[0]} is not positive")
+    for before, after in zip(values, values[1:]):
+        if after <= before:
+            raise ValueError(f"{key}: not strictly ascending ({before} then {after})")
+    return values
+
+
+def grid(values, rows, columns, where):
+    if not isinstance(values, (list, tuple)) or any(not isinstance(line, (list, tuple)) for line in values):
+        raise ValueError(f"{where}: not a table of rows")
+    widths = sorted({len(line) for line in values})
+    if len(values) != rows or widths != [columns]:
+        shape = f"{len(values)}x{'/'.join(map(str, widths)) or 0}"
+        raise ValueError(f"{where}: table is {shape}, expected {rows}x{columns} (slews x loads)")
+    return [[number(value, where) for value in line] for line in values]
+
+
+# GROUPS
+
+def lookup(name, template, slews, loads, values):
+    return Group(name, [template], attributes=[
+        Attribute("index_1", [row(slews)]),
+        Attribute("index_2", [row(loads)]),
+        Attribute("values", [row(line) for line in values]),
+    ])
+
+
+def pg_pins():
+    return [
+        Group("pg_pin", ["VDD"], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
+        Group("pg_pin", ["VSS"], [Attribute("pg_type", "primary_ground"), Attribute("voltage_name", "VSS")]),
+    ]
+
+
+def rails():
+    return [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
+
+
+def input_pin(name, pin, record, slews):
+    where = f"{name} pin {pin}"
+    rise = number(field(record, "rise_capacitance", where), f"{where} rise_capacitance")
+    fall = number(field(record, "fall_capacitance", where), f"{where} fall_capacitance")
+    for value in (rise, fall):
+        if value <= 0:
+            raise ValueError(f"{where}: capacitance {value} is not positive")
+    return Group("pin", [pin], [
+        Attribute("direction", "input"),
+        Attribute("capacitance", rounded((rise + fall) / 2)),
+        Attribute("rise_capacitance", rounded(rise)),
+        Attribute("fall_capacitance", rounded(fall)),
+        Attribute("max_transition", rounded(slews[-1])),
+        *rails(),
+    ])
+
+
+def arc_groups(name, arc, slews, loads, templates):
+    where = f"{name} arc {arc.get('related')} -> {arc.get('output')}"
+    sense = field(arc, "sense", where)
+    if sense not in SENSES:
+        raise ValueError(f"{where}: timing sense {sense!r} is not one of {', '.join(SENSES)}")
+    related = EscapedString(arc["related"])
+    timing = Group("timing", [], [
+        Attribute("related_pin", related),
+        Attribute("timing_sense", sense),
+        Attribute("timing_type", "combinational"),
+    ], [lookup(table, templates[0], slews, loads,
+               grid(field(arc, table, where), len(slews), len(loads), f"{where} {table}")) for table in DELAYS])
+    power = Group("internal_power", [], [Attribute("related_pin", related)], [
+        lookup(table, templates[1], slews, loads,
+               grid(field(arc, table, where), len(slews), len(loads), f"{where} {table}")) for table in POWERS])
+    return timing, power
+
+
+def cell(record, slews, loads, templates):
+    name = field(record, "name", "cell")
+    area = number(field(record, "area", name), f"{name} area")
+    if area <= 0:
+        raise ValueError(f"{name}: area {area} is not positive")
+    attributes = [Attribute("area", rounded(area))]
+
+    # CHAINS
+    alpha = field(record, "alpha", name)
+    for chain, value in alpha.items():
+        if chain not in CHAINS:
+            raise ValueError(f"{name}: alpha of unknown chain {chain!r}")
+        attributes.append(Attribute(f"keel_{chain}_alpha", rounded(number(value, f"{name} {chain} alpha"))))
+
+    # LEAKAGE
+    states = field(record, "leakage", name)
+    if not states:
+        raise ValueError(f"{name}: no leakage")
+    leakage = []
+    for state in states:
+        value = field(state, "value", f"{name} leakage")
+        when = state.get("when") or ""
+        value = number(value, f"{name} leakage {when!r}")
+        if value < 0:
+            raise ValueError(f"{name}: leakage {value} in state {when!r} is negative")
+        group = Group("leakage_power", [], [Attribute("value", rounded(value))])
+        if when:
+            group.attributes.append(Attribute("when", EscapedString(when)))
+        leakage.append((value, group))
+    attributes.append(Attribute("cell_leakage_power", rounded(sum(value for value, _ in leakage) / len(leakage))))
+
+    inputs = field(record, "inputs", name)
+    outputs = field(record, "outputs", name)
+    arcs = field(record, "arcs", name)
+    if not inputs and not outputs:
+        attributes += [Attribute("dont_touch", "true"), Attribute("dont_use", "true")]
+
+    # ARCS
+    timings, powers, seen = {pin: [] for pin in outputs}, {pin: [] for pin in outputs}, set()
+    for arc in arcs:
+        related, output = field(arc, "related", f"{name} arc"), field(arc, "output", f"{name} arc")
+        if related not in inputs:
+            raise ValueError(f"{name}: arc {related} -> {output} starts at {related}, which is not an input")
+        if output not in outputs:
+            raise ValueError(f"{name}: arc {related} -> {output} ends at {output}, which is not an output")
+        if (related, output) in seen:
+            raise ValueError(f"{name}: two arcs {related} -> {output}")
+        seen.add((related, output))
+        timing, power = arc_groups(name, arc, slews, loads, templates)
+        timings[output].append(timing)
+        powers[output].append(power)
+    if inputs:
+        for pin in outputs:
+            if not timings[pin]:
+                raise ValueError(f"{name}: no arc ends at output {pin}")
+        for pin in inputs:
+            if not any(related == pin for related, _ in seen):
+                raise ValueError(f"{name}: no arc starts at input {pin}")
+
+    # PINS
+    pins = [input_pin(name, pin, inputs[pin], slews) for pin in inputs]
+    for pin, function in outputs.items():
+        if not isinstance(function, str) or not function.strip():
+            raise ValueError(f"{name}: no function for {pin}")
+        pins.append(Group("pin", [pin], [
+            Attribute("direction", "output"),
+            Attribute("function", EscapedString(function)),
+            Attribute("max_capacitance", rounded(loads[-1])),
+            *rails(),
+        ], timings[pin] + powers[pin]))
+
+    return Group("cell", [name], attributes, [group for _, group in leakage] + pg_pins() + pins)
+
+
+def library(results):
+    """Liberty group of one corner's characterisation results."""
+    slews = index(results, "slews_ns")
+    loads = index(results, "loads_pf")
+    name = field(results, "library", "library")
+    corner = field(results, "corner", name)
+    process = field(results, "process", name)
+    vdd = number(field(results, "vdd", name), f"{name} vdd")
+    temperature = number(field(results, "temp", name), f"{name} temp")
+    if vdd <= 0:
+        raise ValueError(f"{name}: vdd {vdd} is not positive")
+
+    size = f"{len(slews)}x{len(loads)}"
+    templates = (f"keel_delay_{size}", f"keel_power_{size}")
+    records = field(results, "cells", name)
+    names = [field(record, "name", "cell") for record in records]
+    repeated = sorted({item for item in names if names.count(item) > 1})
+    if repeated:
+        raise ValueError(f"{name}: cells listed twice: {', '.join(repeated)}")
+    cells = [cell(record, slews, loads, templates) for record in records]
+    capacitances = [pin["capacitance"] for group in cells for pin in group.get_groups("pin") if "capacitance" in pin]
+
+    attributes = [
+        Attribute("comment", EscapedString(f"Generated by keel/liberty.py from the {process} characterisation results.")),
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString("1ns")),
+        Attribute("voltage_unit", EscapedString("1V")),
+        Attribute("current_unit", EscapedString("1mA")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+        Attribute("leakage_power_unit", EscapedString("1nW")),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("nom_process", PROCESS),
+        Attribute("nom_voltage", rounded(vdd)),
+        Attribute("nom_temperature", rounded(temperature)),
+        Attribute("input_threshold_pct_rise", 50),
+        Attribute("input_threshold_pct_fall", 50),
+        Attribute("output_threshold_pct_rise", 50),
+        Attribute("output_threshold_pct_fall", 50),
+        Attribute("slew_lower_threshold_pct_rise", 20),
+        Attribute("slew_lower_threshold_pct_fall", 20),
+        Attribute("slew_upper_threshold_pct_rise", 80),
+        Attribute("slew_upper_threshold_pct_fall", 80),
+        Attribute("slew_derate_from_library", 1),
+        Attribute("default_max_transition", rounded(slews[-1])),
+        Attribute("default_max_capacitance", rounded(loads[-1])),
+        Attribute("default_fanout_load", 1),
+        Attribute("default_input_pin_cap", max(capacitances, default=0)),
+        Attribute("default_inout_pin_cap", max(capacitances, default=0)),
+        Attribute("default_output_pin_cap", 0),
+        Attribute("default_cell_leakage_power", 0),
+        Attribute("default_leakage_power_density", 0),
+        Attribute("default_operating_conditions", corner),
+        Attribute("voltage_map", ["VDD", rounded(vdd)]),
+        Attribute("voltage_map", ["VSS", 0]),
+    ]
+    axes = [Attribute("index_1", [row(slews)]), Attribute("index_2", [row(loads)])]
+    groups = [
+        Group("operating_conditions", [corner], [
+            Attribute("process", PROCESS),
+            Attribute("voltage", rounded(vdd)),
+            Attribute("temperature", rounded(temperature)),
+        ]),
+        Group("lu_table_template", [templates[0]], [
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            *axes,
+        ]),
+        Group("power_lut_template", [templates[1]], [
+            Attribute("variable_1", "input_transition_time"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            *axes,
+        ]),
+    ]
+    defines = [Define(f"keel_{chain}_alpha", "cell", "float") for chain in CHAINS]
+    return Group("library", [name], attributes, groups + cells, defines)
+
+
+def write(results, path):
+    content = str(library(results)) + "\n"
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(content)
+    return path
+
+
+# READING
+
+def read(path):
+    path = pathlib.Path(path)
+    content = path.read_text()
+    try:
+        group = parse_liberty(content)
+    except Exception as error:
+        # The parser raises assorted types, assertions among them, so every one is a parse failure.
+        raise ValueError(f"{path}: not a Liberty file ({error})") from error
+    if group.group_name != "library":
+        raise ValueError(f"{path}: top group is {group.group_name}, not library")
+    if not group.get_groups("cell"):
+        raise ValueError(f"{path}: library {' '.join(map(str, group.args))} has no cells")
+    return group
+
+
+def plain(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def numbers(strings, where):
+    try:
+        return [[float(item) for item in str(plain(string)).replace("\\\n", "").split(",")] for string in strings]
+    except ValueError:
+        raise ValueError(f"{where}: {strings} is not a list of numbers") from None
+
+
+def table(group, cell, related_pin, output_pin, name):
+    """Index 1, index 2 and values of one table of the arc related_pin -> output_pin."""
+    if name not in DELAYS + POWERS:
+        raise ValueError(f"no table {name!r}, expected one of {', '.join(DELAYS + POWERS)}")
+    where = f"{cell} {related_pin} -> {output_pin} {name}"
+
+    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
+    if len(cells) != 1:
+        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
+    pins = [found for found in cells[0].get_groups("pin") if plain(found.args[0]) == output_pin]
+    if len(pins) != 1:
+        raise LookupError(f"{cell}: {'no' if not pins else len(pins)} pins {output_pin}")
+    kind = "internal_power" if name in POWERS else "timing"
+    arcs = [found for found in pins[0].get_groups(kind) if plain(found.get("related_pin")) == related_pin]
+    if len(arcs) != 1:
+        raise LookupError(f"{cell}: {'no' if not arcs else len(arcs)} {kind} arcs {related_pin} -> {output_pin}")
+    tables = arcs[0].get_groups(name)
+    if len(tables) != 1:
+        raise LookupError(f"{where}: {'no' if not tables else len(tables)} tables")
+    found = tables[0]
+
+    # An index left out of the table comes from its template.
+    templates = [template for kind in ("lu_table_template", "power_lut_template")
+                 for template in group.get_groups(kind) if found.args and template.args[0] == found.args[0]]
+    axes = []
+    for key in ("index_1", "index_2"):
+        source = found if key in found else next((template for template in templates if key in template), None)
+        if source is None:
+            raise LookupError(f"{where}: no {key}")
+        axes.append(numbers([", ".join(str(plain(item)) for item in source[key])], f"{where} {key}")[0])
+    if "values" not in found:
+        raise LookupError(f"{where}: no values")
+    values = numbers(found["values"], f"{where} values")
+    if len(values) != len(axes[0]) or any(len(line) != len(axes[1]) for line in values):
+        raise ValueError(f"{where}: values do not match the {len(axes[0])}x{len(axes[1])} index")
+    return axes[0], axes[1], values

@@ -170,7 +170,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--build", default="build", type=pathlib.Path)
     parser.add_argument("--corners", nargs="*")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
     from keel import liberty
 

@@ -1,7 +1,7 @@
 keel_hv cells
 =============
 
-The cells below are drawn on the row template of doc/row_template.rst, 5.46 um high on a 0.48 um site. Input A drives the device next to the output and the last input drives the device at the rail, so A is the pin for the latest-arriving signal.
+The cells below are drawn on the row template of doc/row_template.rst, 5.46 um high on a 0.48 um site. Input A drives the device next to the output and the last input drives the device at the rail. A is the fastest input of a stack only for sharp input edges; from an input slew of about 0.3 ns the order reverses on the edge that the chain drives (doc/characterisation.rst).
 
 Drawn cells
 -----------

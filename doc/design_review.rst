@@ -3,7 +3,7 @@ Design review findings
 
 The plan had one design review before any design work, with nine findings (R1 to R9). We keep each one here with the test or run that covers it and where that stands.
 
-The project now builds the row template and six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1, every chain at alpha = 0.85 until the taper study picks it), with schematics, LEF and Verilog function models, the taper geometry check (``make check-taper``) and the reversed-taper fault. CI runs ``signoff run signoff/keel_hv.toml``. There is no characterisation, Liberty, taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
+The project now builds the row template and six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1, every chain at alpha = 0.85 until the taper study picks it), with schematics, LEF, Verilog models, Liberty at tt and ss from our own characterisation, the taper geometry check (``make check-taper``) and the reversed-taper fault. CI runs ``signoff run signoff/keel_hv.toml``. There is no taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
 
 First review
 ------------
@@ -65,7 +65,7 @@ First review
      - A change of alpha did not have to reach every view. The schematics were written over their committed copies and never compared, the report could not hold the hash of its own commit, nothing tied the library's alpha to the study's pick, and the spare cell holds two chains with different alphas.
      - Schematics are built into build/schematic/ and held to cells/\*.spice by [[rebuilt]]. The report names its command and a digest of its inputs. Alpha is recorded per chain, and a test holds each chain's alpha to the study's pick.
      - ``signoff`` rebuilt, and the study test
-     - [[rebuilt]] holds cells/\*.spice, cells/\*.v and lef/ now, and keel/stack.py records alpha per chain. lib/ joins [[rebuilt]] with the Liberty files (keel_hv:liberty). The study tie comes with the study, listed as keel:study:alpha-pick.
+     - [[rebuilt]] holds cells/\*.spice, cells/\*.v, lef/ and lib/ now, keel/stack.py records alpha per chain, and each Liberty cell carries its chain's alpha as the user attribute keel_nmos_alpha or keel_pmos_alpha. The study tie comes with the study, listed as keel:study:alpha-pick.
    * - R9
      - medium
      - The NOR3 chain drives the rising edge, but the score used the 90 % to 10 % fall time. That edge runs through the parallel NMOS and did not move with alpha (129.7 ps against 130.2 ps for the inverter).
@@ -73,7 +73,7 @@ First review
      - a study unit test on the edge chosen for each stack
      - No study yet. Listed as keel:study:edge.
 
-The logic check of ``signoff run`` simulates each cell's transistors against its Verilog model and passes for all five logic cells at tt and ss. The liberty and arcs checks have no Liberty to read yet and are listed as keel_hv:liberty and keel_hv:arcs.
+The logic check of ``signoff run`` simulates each cell's transistors against its Verilog model and passes for all five logic cells at tt and ss. The liberty and arcs checks read lib/keel_hv_tt.lib and lib/keel_hv_ss.lib, which ``make lib`` writes (doc/characterisation.rst), and pass for all five logic cells at both corners.
 
 Second review
 -------------

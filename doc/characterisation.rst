@@ -1,0 +1,241 @@
+Characterisation
+================
+
+Every logic cell of keel_hv is characterised by our own ngspice runs on the netlist that ``signoff extract signoff/keel_hv.toml`` writes (build/extracted/CELL.spice), which is the netlist that the arcs check of ``signoff run`` simulates again. ``make extract`` writes those netlists and ``make lib`` runs keel/characterise, writes build/lib/keel_hv_tt.lib and build/lib/keel_hv_ss.lib with keel/liberty.py, and writes the Verilog models with their specify delays from the tt Liberty. ``make views`` copies both into lib/ and cells/, and [[rebuilt]] holds the committed copies to the ones just built.
+
+Corners
+-------
+
+The corners are the locked ones of signoff/keel_hv.limits.toml, which the characteriser reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply
+     - temperature
+     - MOS models
+     - Liberty
+   * - tt
+     - 3.3 V
+     - 25 C
+     - cornerMOShv.lib, section mos_tt
+     - lib/keel_hv_tt.lib
+   * - ss
+     - 3.0 V
+     - 125 C
+     - cornerMOShv.lib, section mos_ss
+     - lib/keel_hv_ss.lib
+
+ngspice runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in each run folder, so that the models and the PSP OSDI files are found.
+
+Measurements
+------------
+
+Every input-to-output arc is its own job, with the other inputs at the levels under which the output follows the switching input. The levels are found from the cell's Liberty function, so a NAND holds its side inputs high and a NOR holds them low. Where a function allows more than one side state, every state is simulated and each grid point takes the slowest one. Each input position of a stack is its own arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - Liberty
+     - how it is measured
+   * - delay
+     - cell_rise, cell_fall
+     - 50 % of the input to 50 % of the output
+   * - transition
+     - rise_transition, fall_transition
+     - 20 % to 80 % of the output swing (slew_derate_from_library 1)
+   * - internal energy
+     - rise_power, fall_power (pJ)
+     - supply charge over the edge's window times vdd, less the static supply current times the window, less C_L vdd^2 when the output rises
+   * - pin capacitance
+     - rise_capacitance, fall_capacitance
+     - charge drawn from the input source over the edge's window, over the swing, at the middle grid point (0.3 ns, 15 fF), the largest over the pin's arcs
+   * - leakage
+     - leakage_power with when, cell_leakage_power
+     - supply current times vdd at the operating point of every input state, and their mean
+
+The input is a straight ramp from rail to rail in slew / 0.6, so its 20 % to 80 % time is the table's slew, as ``signoff`` assumes by default. Each job applies a rising and then a falling input edge at every grid point, in one transient per point. Each edge has a window of the ramp plus 1.5 ns plus 200 ns per pF of load, and a job fails unless the output is within 1 % of its rail at the end of every window. The time step is a twentieth of the ramp, at least 1 ps and at most 20 ps.
+
+The internal energy of an output fall can be negative by a few fJ. When the input rises, the charge on the PMOS gate flows back into VDD and is paid for by the input source, and the matching share appears in the rise energy. The arcs check compares the sum of the two.
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - values
+     - range the characteriser accepts
+   * - input slew (ns)
+     - 0.02, 0.05, 0.12, 0.3, 0.7, 1.5, 3.0
+     - 0.01 to 3.2
+   * - load (pF)
+     - 0.001, 0.003, 0.007, 0.015, 0.03, 0.06, 0.12
+     - 0.0005 to 0.2
+
+The loads run from a short wire (1 fF) to 120 fF, which is about twenty inputs of 5 to 6.4 fF, or a fanout of four with a long wire. The slews run from a sharp edge to 3 ns, because the cells' own transitions reach 2.65 ns at 120 fF at ss (keel_hv_nand4_1, output fall), so every transition that a keel_hv cell drives within max_capacitance lies inside the slew index. The demonstrator block is checked against these ranges when it is routed. Each input pin carries max_transition and each output pin max_capacitance at the end of its index.
+
+Runs
+----
+
+Each job is one ngspice process (``set num_threads=1``) in its own folder, build/characterise/CORNER/CELL/PIN_OUTPUT, and each cell has one more job per corner for its leakage. A pool of as many workers as the process may use CPUs runs the 36 jobs. Nothing depends on wall-clock time. The last line of ``make lib`` gives the core use, the sum of the ngspice CPU times over the wall time times the workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run of ``make lib`` on 2026-12-22
+     - wall, whole make lib (s)
+     - wall, ngspice pool (s)
+     - ngspice CPU (s)
+     - core use
+   * - 8 cores, 8 workers
+     - 45.6
+     - 38.1
+     - 272.2
+     - 89 %
+   * - ``taskset -c 0,1``, 2 workers
+     - 123.8
+     - 117.4
+     - 231.4
+     - 99 %
+
+Results at the middle grid point
+--------------------------------
+
+Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/tt.json and ss.json of the same ``make lib`` run (ps, rise and fall of the output).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - input
+     - tt rise
+     - tt fall
+     - ss rise
+     - ss fall
+   * - keel_hv_inv_1
+     - A
+     - 165.0
+     - 146.6
+     - 210.5
+     - 200.8
+   * - keel_hv_buf_1
+     - A
+     - 206.4
+     - 228.7
+     - 294.0
+     - 307.3
+   * - keel_hv_nand3_1
+     - A
+     - 169.8
+     - 212.8
+     - 221.6
+     - 299.8
+   * - keel_hv_nand3_1
+     - B
+     - 181.2
+     - 187.8
+     - 233.4
+     - 283.5
+   * - keel_hv_nand3_1
+     - C
+     - 192.6
+     - 165.2
+     - 245.4
+     - 267.5
+   * - keel_hv_nand4_1
+     - A
+     - 171.3
+     - 272.0
+     - 226.1
+     - 395.4
+   * - keel_hv_nand4_1
+     - B
+     - 180.8
+     - 255.1
+     - 236.1
+     - 388.5
+   * - keel_hv_nand4_1
+     - C
+     - 190.7
+     - 239.1
+     - 246.9
+     - 383.4
+   * - keel_hv_nand4_1
+     - D
+     - 199.2
+     - 227.1
+     - 255.3
+     - 379.2
+   * - keel_hv_nor3_1
+     - A
+     - 269.0
+     - 152.7
+     - 364.0
+     - 213.8
+   * - keel_hv_nor3_1
+     - B
+     - 249.6
+     - 168.4
+     - 352.5
+     - 229.4
+   * - keel_hv_nor3_1
+     - C
+     - 233.0
+     - 182.2
+     - 343.2
+     - 242.9
+
+Pin capacitances at tt are 4.1 fF (keel_hv_buf_1) to 6.4 fF (keel_hv_nor3_1 A). Leakage is below 1 pW per cell at tt and 36 to 118 pW at ss, in the mean over the input states.
+
+Input position
+--------------
+
+On the edge that the chain drives, input A (next to the output) is the fastest only for sharp input edges. At a 20 ps slew and 1 fF the NAND3 output falls 47 ps after A and 62 ps after C, but at 0.3 ns A is the slowest (92 ps against 60 ps at 1 fF), and at 3 ns the output crosses 50 % before C does. The NOR3 rise behaves the same way. A slow edge on the device at the output turns it on only once its gate passes the inner node's voltage plus a threshold, while the device at the rail has its source at the rail, and the device at the output is also the narrowest of the tapered chain. On the edge of the parallel devices, A is the fastest input at every grid point at tt. This is a finding for the taper study and for the pin order, not something the characterisation hides.
+
+Cross-checks
+------------
+
+``signoff run`` re-simulates one grid point of every delay and transition table, the pin capacitances, the leakage states and each pin's rise plus fall energy. In the sign-off run on the commit that added lib/, the largest difference in 96 delay and transition items was 1.37 % (1.6 ps, keel_hv_nand4_1 D to Y rise transition at tt), against the check's 5 % or 2 ps.
+
+tests/test_characterise_cross.py compares each kind of figure with a second measurement, on the inverter at tt with a 2 x 3 grid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - characteriser
+     - second measurement
+     - bound
+   * - delay, 0.2 ns and 1 fF
+     - rise 56.54 ps, fall 43.08 ps
+     - plain .tran deck with .meas: 56.85 ps, 43.34 ps
+     - 3 %, and rise and fall must differ by over 10 %, so a swapped edge fails
+   * - delay, 20 ps and 15 fF
+     - rise 82.2 ps, fall 84.3 ps
+     - 0.69 R C with R from the measured on-current: 67.2 ps, 70.7 ps
+     - a ratio of 0.5 to 2
+   * - internal energy, 10 fF added inside the cell on Y
+     - rise energy up by 0.1124 pJ, fall by 0.0033 pJ
+     - C vdd^2 = 0.1089 pJ
+     - rise within 5 %, fall under 10 % of C vdd^2
+   * - pin capacitance
+     - 5.261 fF both edges
+     - gate area times the kit's oxide capacitance (toxo of sg13g2_moshv_parm.lib), with overlap and wiring: 3.66 to 7.51 fF
+     - the band, which half or twice the figure leaves
+   * - pin capacitance
+     - 5.261 fF
+     - slow-ramp deck, source current integrated: 5.264 fF
+     - 1 %
+
+The figures in this table come from one run of these tests on 2026-12-22. The tests hold the bounds, not the numbers.
+
+Not covered yet
+---------------
+
+- There is no fast corner. It comes later as its own Liberty file.
+- Mismatch is not characterised.
+- keel_hv_tap_1 has no logic and no arcs. Its stated bench (benches/tap.sp) bounds the DC current between the rails (at most 0.01 nA) and the capacitance that it adds (at most 1 fF) at both corners. The extracted netlist holds only wiring capacitance, so the well and substrate ties of the tap cannot be seen there. The routed check of ``signoff run`` judges them in the block.

@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI must end within 60 minutes on a 2-core machine, and we keep the budget in core-minutes (at most 100). The table gives each stage as it stands now, with the six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1), the taper geometry check and the reversed-taper fault, and no characterisation, study or block yet.
+CI must end within 60 minutes on a 2-core machine, and we keep the budget in core-minutes (at most 100). The table gives each stage as it stands now, with the six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1), the taper geometry check and its fault, extraction and characterisation at tt and ss, and no study or block yet.
 
 How the times were taken
 ------------------------
@@ -15,13 +15,15 @@ Each column comes from its own fresh clone of main beside the shared lock, with 
    bash tools/venv.sh
    make cells
    make check-taper
+   make extract
+   make lib
    make unit
    make signoff
 
-The 2-core column ran every command under ``taskset -c 0,1``. The whole of ``.ci/run`` was then timed in another fresh clone (``CI=true``, empty HOME), once on the machine's 8 cores and once under ``taskset -c 0,1``. While the first stages of the 8-core column ran, a single-threaded ngspice trial of about 10 s ran beside them; the 2-core column and both whole runs had the machine to themselves.
+The 2-core column ran every command under ``taskset -c 0,1``. The whole of ``.ci/run`` was then timed in another fresh clone (``CI=true``, empty HOME), once on the machine's 8 cores and once under ``taskset -c 0,1``. Nothing else ran on the machine during these runs.
 
-Stage times on 2026-12-22 (commit "Taper geometry check ...")
--------------------------------------------------------------
+Stage times on 2026-12-22 (commit "Characterisation notes ...")
+---------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -33,33 +35,43 @@ Stage times on 2026-12-22 (commit "Taper geometry check ...")
      - core-minutes, 2 cores
    * - venv and installs
      - ``bash tools/venv.sh``
-     - 11.0
-     - 12.4
+     - 9.9
+     - 10.8
      - 0.4
    * - cells and views
      - ``make cells``
-     - 7.8
-     - 8.0
-     - 0.3
+     - 6.8
+     - 6.9
+     - 0.2
    * - taper geometry check
      - ``make check-taper``
      - 0.2
      - 0.2
      - 0.0
+   * - extraction
+     - ``make extract``
+     - 1.1
+     - 1.5
+     - 0.1
+   * - characterisation
+     - ``make lib``
+     - 37.9
+     - 128.9
+     - 4.3
    * - unit tests
      - ``make unit``
-     - 12.7
-     - 12.7
-     - 0.4
+     - 18.4
+     - 19.0
+     - 0.6
    * - sign-off
      - ``make signoff``
-     - 29.7
-     - 45.0
-     - 1.5
+     - 27.3
+     - 49.3
+     - 1.6
    * - whole CI
      - ``bash .ci/run``
-     - 59.0
-     - 68.1
-     - 2.3
+     - 93.6
+     - 222.6
+     - 7.4
 
-The core-minutes are the 2-core wall time times two, an upper bound. ``make cells`` runs on one core, which is why it does not change with the core count. The unit tests now take about 10 s of their own, most of it in tests/test_taper_extract.py, which runs ``signoff extract`` on the three tapered cells, and in importing gdsfactory. Inside ``make signoff`` the faults check takes 18 to 20 s on either core count, because it copies the project, rebuilds the cells with the reversed taper and runs ``make check-taper``. The budget's estimates for extraction, characterisation, the taper study and the block stay estimates until those stages exist, and each is measured the same way when it lands.
+The core-minutes are the 2-core wall time times two, an upper bound. ``make lib`` runs 36 ngspice jobs, one per worker at a time, and kept both cores busy (core use 98 % in the whole 2-core CI run, 92 % on 8 cores). Its ngspice CPU time is about 230 to 250 s on either core count. The unit tests take about 20 s, most of it in the tests that run ``signoff extract`` and ngspice (tests/test_taper_extract.py and tests/test_characterise_cross.py) and in importing gdsfactory. Inside ``make signoff`` the faults check takes about 20 s, because it copies the project, rebuilds the cells with the reversed taper and runs ``make check-taper``. The block and the taper study stay estimates until they exist, and each is measured the same way when it lands.

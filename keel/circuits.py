@@ -27,7 +27,7 @@ class Circuit:
     outputs: tuple
     function: dict          # output to Liberty function
     devices: tuple
-    kind: str = "logic"     # logic or tap
+    kind: str = "logic"     # logic, tap or fill
 
     @property
     def ports(self):
@@ -83,6 +83,10 @@ def tap(cell):
     return Circuit(cell, (), (), {}, (), kind="tap")
 
 
+def filler(cell):
+    return Circuit(cell, (), (), {}, (), kind="fill")
+
+
 def circuits():
     return {
         "keel_hv_inv_1": inverter("keel_hv_inv_1"),
@@ -91,4 +95,6 @@ def circuits():
         "keel_hv_nand4_1": nand("keel_hv_nand4_1", ("A", "B", "C", "D")),
         "keel_hv_nor3_1": nor("keel_hv_nor3_1", ("A", "B", "C")),
         "keel_hv_tap_1": tap("keel_hv_tap_1"),
+        "keel_hv_fill_1": filler("keel_hv_fill_1"),
+        "keel_hv_fill_2": filler("keel_hv_fill_2"),
     }

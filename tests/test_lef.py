@@ -166,6 +166,15 @@ def test_tap_class(tmp_path):
     assert list(pins(text)) == ["VDD", "VSS"]
 
 
+def test_fill_class(tmp_path):
+    cell = Cell(width=0.48)
+    cell.metal = {"VSS": cell.metal["VSS"], "VDD": cell.metal["VDD"]}
+    cell.texts = {"VSS": [(0.24, 0)], "VDD": [(0.24, HEIGHT)]}
+    text = lef.cell_lef(cell.save(tmp_path), circuit(inputs=(), outputs=(), kind="fill"))
+    assert "  CLASS CORE SPACER ;" in text
+    assert list(pins(text)) == ["VDD", "VSS"]
+
+
 def test_split_rail_is_one_pin(tmp_path):
     cell = Cell()
     cell.metal["VDD"] = [box(0, 5.24, 0.9, 5.68), box(1.0, 5.24, 1.92, 5.68)]
@@ -357,7 +366,7 @@ def test_coordinate_off_nanometre(tmp_path):
 
 def test_unknown_kind(tmp_path):
     with pytest.raises(ValueError, match="no LEF class"):
-        lef.cell_lef(Cell().save(tmp_path), circuit(kind="fill"))
+        lef.cell_lef(Cell().save(tmp_path), circuit(kind="nokind"))
 
 
 # WRITE

@@ -69,8 +69,13 @@ def test_logic_cell_without_output():
 
 
 def test_unknown_kind():
-    with pytest.raises(ValueError, match="kind 'fill'"):
-        verilog.model(Circuit("keel_hv_fill_1", (), (), {}, (), kind="fill"))
+    with pytest.raises(ValueError, match="kind 'nokind'"):
+        verilog.model(Circuit("keel_hv_none_1", (), (), {}, (), kind="nokind"))
+
+
+def test_filler_is_an_empty_module():
+    text = verilog.model(Circuit("keel_hv_fill_1", (), (), {}, (), kind="fill"))
+    assert "module keel_hv_fill_1 ();\nendmodule" in text
 
 
 # FUNCTIONS

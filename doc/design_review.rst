@@ -3,7 +3,7 @@ Design review findings
 
 The plan had one design review before any design work, with nine findings (R1 to R9). We keep each one here with the test or run that covers it and where that stands.
 
-The project now builds the row template and six row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1 and keel_hv_tap_1, every chain at alpha = 0.85 until the taper study picks it), with schematics, LEF, Verilog models, Liberty at tt and ss from our own characterisation, the taper geometry check (``make check-taper``) and the reversed-taper fault. CI runs ``signoff run signoff/keel_hv.toml``. There is no taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
+The project now builds the row template and eight row cells (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1, keel_hv_tap_1, keel_hv_fill_1 and keel_hv_fill_2, every chain at alpha = 0.85 until the taper study picks it), with schematics, LEF, Verilog models, Liberty at tt and ss from our own characterisation, the taper geometry check (``make check-taper``) and the reversed-taper fault. CI runs ``signoff run signoff/keel_hv.toml``. There is no taper study, demonstrator block or other cell yet. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - fill_4 and decap_4, and fill_8 and decap_8, had equal widths. OpenROAD's filler placement only uses the first master of each width, so the routed block could never use every row cell.
      - Filler masters of distinct widths only (fill_1, fill_2, decap_4, decap_8), with one instance of each in the block's netlist.
      - ``signoff`` routed, its item for each cell
-     - Not built. Listed as keel:cell:fill_1, keel:cell:fill_2, keel:cell:decap_4, keel:cell:decap_8 and keel_hv:routed.
+     - keel_hv_fill_1 and keel_hv_fill_2 are drawn and signed off as cells. keel_hv_decap_4 and keel_hv_decap_8 are not built yet (keel:cell:decap_4, keel:cell:decap_8), and the block comes with keel_hv:routed.
    * - R3
      - high
      - Magic leaves diffusion capacitance to the device model. An inner node of the extracted chain carried about 0.02 fF of wiring against about 1.2 fF of junction capacitance, so C_L = r C_0 taken from the extraction was almost zero.
@@ -53,7 +53,7 @@ First review
      - Sixteen row cells give 16 x 33 = 528 junctions, and a landing run lays at most 500.
      - At most 15 row cells while we can. Past that, the documentation names the junctions that only a release run lays.
      - ``signoff`` abutment, which notes any junction it did not lay
-     - Covered now. The six row cells give 6 x (2 x 6 + 1) = 78 junctions, well under 500, and the abutment check of ``signoff run`` reports no violation on 78 side-by-side junctions, so every landing run lays them all.
+     - Covered now. The eight row cells (six logic and tap cells and the two fillers) give 8 x (2 x 8 + 1) = 136 junctions, well under 500, and the abutment check of ``signoff run`` reports no violation on 136 side-by-side junctions, so every landing run lays them all.
    * - R7
      - medium
      - The 2-core column of the CI budget was not derived from the 8-core one. With far more jobs than cores, the total on 2 cores passed 60 minutes.

@@ -1,0 +1,120 @@
+import argparse
+import collections
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+
+COMPONENT = re.compile(r"^-\s+(\S+)\s+(\S+)(.*)$")
+STATUS = re.compile(r"\+\s*(PLACED|FIXED|COVER|UNPLACED)\b")
+
+# Lists every instance with its master and placement status, one per line.
+ODB_SCRIPT = """read_db {path}
+foreach inst [[ord::get_db_block] getInsts] {{
+  puts "keel [$inst getName] [[$inst getMaster] getName] [$inst getPlacementStatus]"
+}}
+"""
+
+
+# OpenDB's names for the DEF placement states
+ODB_STATUS = {"PLACED": "PLACED", "FIRM": "FIXED", "LOCKED": "FIXED", "COVER": "COVER"}
+
+
+class PlacedError(Exception):
+    pass
+
+
+def from_def(text, source):
+    """Instance to (master, status) from the COMPONENTS section of a DEF."""
+    body = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS", text, re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise PlacedError(f"{source}: no COMPONENTS section")
+    found = {}
+    for statement in body.group(2).split(";"):
+        statement = " ".join(statement.split())
+        if not statement:
+            continue
+        match = COMPONENT.match(statement)
+        if match is None:
+            raise PlacedError(f"{source}: cannot read component {statement!r}")
+        status = STATUS.search(match.group(3))
+        found[match.group(1)] = (match.group(2), status.group(1) if status else "UNPLACED")
+    if len(found) != int(body.group(1)):
+        raise PlacedError(f"{source}: COMPONENTS says {body.group(1)}, {len(found)} were read")
+    return found
+
+
+def from_odb(path):
+    if shutil.which("openroad") is None:
+        raise PlacedError("openroad is not on PATH, so the database cannot be read")
+    with tempfile.TemporaryDirectory() as folder:
+        script = pathlib.Path(folder) / "list.tcl"
+        script.write_text(ODB_SCRIPT.format(path=pathlib.Path(path).resolve()))
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=600)
+    lines = [line.split() for line in run.stdout.splitlines() if line.startswith("keel ")]
+    if run.returncode != 0 or "[ERROR" in run.stdout + run.stderr:
+        raise PlacedError(f"{path}: openroad could not read the database: {(run.stdout + run.stderr).strip()[-300:]}")
+    if any(len(line) != 4 for line in lines):
+        raise PlacedError(f"{path}: unexpected listing from openroad")
+    return {name: (master, ODB_STATUS.get(status.upper(), "UNPLACED")) for _, name, master, status in lines}
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PlacedError(f"{path}: no such file")
+    if path.suffix == ".odb":
+        found = from_odb(path)
+    elif path.suffix == ".def":
+        found = from_def(path.read_text(errors="replace"), path)
+    else:
+        raise PlacedError(f"{path}: neither a .odb nor a .def")
+    if not found:
+        raise PlacedError(f"{path}: holds no instance")
+    return found
+
+
+def library_cells(config):
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    try:
+        return list(data["library"]["cells"])
+    except KeyError:
+        raise PlacedError(f"{config}: no [library] cells") from None
+
+
+def check(instances, cells):
+    """Count of placed instances by master, and the library cells that are not placed."""
+    counts = collections.Counter(master for master, status in instances.values() if status in ("PLACED", "FIXED"))
+    unplaced = sorted(name for name, (master, status) in instances.items() if status not in ("PLACED", "FIXED"))
+    missing = [cell for cell in cells if counts[cell] == 0]
+    return counts, missing, unplaced
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m keel.placed",
+                                     description="Count the placed instances of every library cell in a routed block.")
+    parser.add_argument("design", help="the flow's .odb or .def")
+    parser.add_argument("config", help="the signoff configuration whose [library] cells must all be placed")
+    options = parser.parse_args(argv)
+    try:
+        counts, missing, unplaced = check(read(options.design), library_cells(options.config))
+    except PlacedError as error:
+        print(f"placed: {error}", file=sys.stderr)
+        return 1
+    for master, count in sorted(counts.items()):
+        print(f"{master:24} {count}")
+    for name in unplaced:
+        print(f"placed: instance {name} is not placed")
+    for cell in missing:
+        print(f"placed: {cell} is not placed in {options.design}")
+    print(f"placed: {sum(counts.values())} instances of {len(counts)} masters, "
+          f"{len(missing)} library cells missing, {len(unplaced)} unplaced")
+    return 1 if missing or unplaced else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

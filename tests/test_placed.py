@@ -1,0 +1,78 @@
+import os
+import pathlib
+import subprocess
+
+import pytest
+
+from keel import placed
+from keel.placed import PlacedError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "placed"
+ROOT = pathlib.Path(__file__).parent.parent
+SMALL = (CASES / "small.def").read_text()
+
+
+def test_def_masters_and_status():
+    found = placed.read(CASES / "small.def")
+    assert found == {"u1": ("keel_hv_inv_1", "PLACED"), "u2": ("keel_hv_nand3_1", "PLACED"),
+                     "tap0": ("keel_hv_tap_1", "FIXED"), "u3": ("keel_hv_inv_1", "PLACED")}
+
+
+def test_missing_cell_is_named():
+    counts, missing, unplaced = placed.check(placed.read(CASES / "small.def"),
+                                             ["keel_hv_inv_1", "keel_hv_nand3_1", "keel_hv_nor3_1", "keel_hv_tap_1"])
+    assert counts == {"keel_hv_inv_1": 2, "keel_hv_nand3_1": 1, "keel_hv_tap_1": 1}
+    assert missing == ["keel_hv_nor3_1"] and unplaced == []
+
+
+def test_main_reports_the_missing_cell_by_name(tmp_path, capsys):
+    config = tmp_path / "keel_hv.toml"
+    config.write_text('[library]\ncells = ["keel_hv_inv_1", "keel_hv_buf_1"]\n')
+    assert placed.main([str(CASES / "small.def"), str(config)]) == 1
+    assert "placed: keel_hv_buf_1 is not placed in" in capsys.readouterr().out
+
+
+def test_unplaced_instance_does_not_count(tmp_path):
+    path = tmp_path / "unplaced.def"
+    path.write_text(SMALL.replace("- u2 keel_hv_nand3_1\n      + PLACED ( 2400 0 ) N ;", "- u2 keel_hv_nand3_1 ;"))
+    counts, missing, unplaced = placed.check(placed.read(path), ["keel_hv_nand3_1"])
+    assert missing == ["keel_hv_nand3_1"] and unplaced == ["u2"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (SMALL.replace("END COMPONENTS", ""), "no COMPONENTS section"),
+    (SMALL.replace("COMPONENTS 4 ;", "COMPONENTS 5 ;"), "COMPONENTS says 5"),
+    (SMALL.replace("- u1 keel_hv_inv_1", "u1 keel_hv_inv_1"), "cannot read component"),
+    ("\x00\x13garbled", "no COMPONENTS section")])
+def test_garbled_def_fails(tmp_path, text, message):
+    path = tmp_path / "broken.def"
+    path.write_text(text)
+    with pytest.raises(PlacedError, match=message):
+        placed.read(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PlacedError, match="no such file"):
+        placed.read(tmp_path / "6_final.odb")
+
+
+def test_garbled_odb_fails(tmp_path):
+    path = tmp_path / "broken.odb"
+    path.write_bytes(b"not a database")
+    with pytest.raises(PlacedError):
+        placed.read(path)
+
+
+def test_odb_reads_as_the_def(tmp_path):
+    """A database that OpenROAD makes from the DEF case lists the same instances."""
+    flow = os.environ.get("FLOW_HOME")
+    assert flow, "FLOW_HOME is not set, so the kit's technology LEF cannot be found"
+    lefs = [pathlib.Path(flow) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef", ROOT / "lef" / "keel_hv_site.lef"]
+    lefs += [ROOT / "lef" / f"{name}.lef" for name in ("keel_hv_inv_1", "keel_hv_nand3_1", "keel_hv_tap_1")]
+    script = tmp_path / "make.tcl"
+    script.write_text("".join(f"read_lef {path}\n" for path in lefs)
+                      + f"read_def {CASES / 'small.def'}\nwrite_db {tmp_path / 'small.odb'}\n")
+    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=600)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert placed.read(tmp_path / "small.odb") == placed.read(CASES / "small.def")

@@ -1,12 +1,13 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all cells check-taper extract lib views signoff unit test clean
+.PHONY: all cells check-taper extract lib views block signoff unit test clean
 
 all: $(PYTHON)
 	$(MAKE) cells
 	$(MAKE) check-taper
 	$(MAKE) extract
 	$(MAKE) lib
+	$(MAKE) block
 	$(MAKE) signoff
 
 $(PYTHON): requirements.txt tools/venv.sh
@@ -30,6 +31,9 @@ views:
 	cp build/schematic/*.spice build/verilog/*.v cells/
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
+
+block:
+	bash flow/block.sh
 
 signoff:
 	signoff run signoff/keel_hv.toml; status=$$?; cat signoff/pending || status=1; exit $$status

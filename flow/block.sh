@@ -72,9 +72,15 @@ for file in 3_place.odb 3_place.sdc 6_final.odb 6_final.gds 6_final.def 6_final.
     cp "$results/$file" "$work/"
 done
 
+# EVERY LIBRARY CELL PLACED
+"${PYTHON:-.venv/bin/python}" -m keel.placed "$work/6_final.odb" signoff/keel_hv.toml || fail "a library cell is missing from the block"
+
 # TIMING AT TT AND SS
 openroad -no_init -no_splash -threads "$threads" -exit flow/demo/timing.tcl > "$work/timing.rpt" 2>&1 || { cat "$work/timing.rpt"; fail "timing report failed"; }
 grep -q "slack" "$work/timing.rpt" || fail "timing report holds no path"
+# LIBERTY SUM OF THE WORST PATH AT TT
+"${PYTHON:-.venv/bin/python}" -m keel.pathsum "$work/timing.rpt" lib/keel_hv_tt.lib || fail "the Liberty sum of the worst path is off"
+
 # PICTURE
 "${PYTHON:-.venv/bin/python}" flow/picture.py "$work/6_final.gds" "$platform/sg13g2.lyp" "$work/comparator.png"
 echo "flow/block.sh: build/block/6_final.odb, 6_final.gds, timing.rpt and comparator.png are written"

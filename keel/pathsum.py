@@ -59,7 +59,7 @@ def parse(text):
             raise PathError(f"{out_pin}: expected Cap Slew Delay Time on the output and Slew Delay Time on the input")
         stages.append({"instance": instance, "master": out_master, "related": related, "output": output,
                        "edge": "rise" if edge == "^" else "fall", "slew": before[0], "load": after[0],
-                       "delay": after[2]})
+                       "delay": after[2], "start": before[2], "end": after[3]})
     if not stages:
         raise PathError("no cell stage on the path")
     return stages, arrival - start
@@ -120,6 +120,9 @@ def main(argv=None):
               f"slew {stage['slew']:.4f} ns  load {stage['load']:.4f} pF  table {stage['table']:.4f} ns  "
               f"OpenSTA {stage['delay']:.4f} ns")
     share = (summed - total) / total
+    through = stages[-1]["end"] - stages[0]["start"]
+    print(f"pathsum: OpenSTA gives {through:.4f} ns from the first cell's input to the last cell's output; "
+          f"the rest of the path ({total - through:.4f} ns) lies in the input port's drive and the wires")
     print(f"pathsum: Liberty sum {summed:.4f} ns, OpenSTA path {total:.4f} ns, {100 * share:+.1f} % "
           f"({'within' if close else 'outside'} {100 * TOLERANCE:.0f} %)")
     return 0 if close else 1

@@ -35,7 +35,7 @@ module comparator (a, b, gt, lt, eq, par);
   wire par_gate;
 
   // BIT COMPARE
-  // A two-input NAND is a keel_hv_nand3_1 with B and C tied, and the later signal on A.
+  // A two-input NAND is a keel_hv_nand3_1 with B and C tied.
   keel_hv_inv_1 invert_a0 (.A(a[0]), .Y(a_inverted[0]));
   keel_hv_inv_1 invert_b0 (.A(b[0]), .Y(b_inverted[0]));
   keel_hv_nand3_1 greater0 (.A(b_inverted[0]), .B(a[0]), .C(a[0]), .Y(greater_n[0]));

@@ -1,0 +1,130 @@
+Demonstrator block
+==================
+
+The demonstrator block shows that the keel_hv cells work in a real block. It is a 4-bit magnitude comparator with a parity output, written by hand as a structural netlist of keel_hv cells (flow/demo/comparator.v), placed and routed by OpenROAD-flow-scripts on our own platform (flow/platform/keel_hv/), and judged by the routed check of ``signoff run`` on every landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - a[3:0], b[3:0]
+     - input
+     - the two operands
+   * - gt
+     - output
+     - a > b
+   * - lt
+     - output
+     - a < b
+   * - eq
+     - output
+     - a = b
+   * - par
+     - output
+     - XOR of all eight input bits
+
+The netlist is taken by the flow as written (SYNTH_NETLIST_FILES), without ABC mapping, because yosys-abc stops on this cell set (review R4). A two-input NAND is a keel_hv_nand3_1 with two inputs tied, until keel_hv_nand2_1 and a tie cell exist. Every output is driven by keel_hv_buf_1. The netlist holds one keel_hv_fill_1 and one keel_hv_fill_2 with ``(* keep *)``, and flow/demo/keep.tcl, the pre-floorplan hook, connects the supplies and then sets dont_touch on the fillers and the four output buffers (review R5). Timing-driven placement would otherwise remove the output buffers, and global_connect passes over instances that are already dont_touch. tests/test_block_netlist.py simulates the netlist with the cell models in Icarus Verilog over all 256 input vectors.
+
+Flow
+----
+
+``make block`` runs flow/block.sh, which merges lef/ into one LEF, copies the kit's sg13g2.lyt, sg13g2.lyp and sg13g2.map into build/block/platform/, and runs the flow to the final GDS in build/block/. It then checks that the router left no violation, that every cell of [library] cells is placed (``python -m keel.placed``, which reads the final odb), writes the timing report at tt and ss, checks the Liberty sum of the worst path (below) and draws build/block/comparator.png with KLayout. The PNG is not committed.
+
+- The platform uses the kit's technology LEF and RC settings where they lie in $FLOW_HOME/platforms/ihp-sg13g2, our LEF, lib/keel_hv_tt.lib (lib/keel_hv_ss.lib as the slow library) and build/gds/.
+- Tracks: Metal1 horizontal at 0.42 um from y = 0, Metal2 vertical at 0.48 um from x = 0.24 um, so that they lie on the cells' rails and pin columns. The core starts on a whole site and a whole row.
+- Power: Metal1 follow-pins on the cells' 0.44 um rails, and a TopMetal1 and TopMetal2 ring around the core.
+- Taps: flow/platform/keel_hv/tapcell.tcl places keel_hv_tap_1 at the start of every row, every 36 um along it, and at its end where the last stretch is over 18 um, so no cell lies more than 18 um from a tap in its row (doc/row_template.rst). OpenROAD's ``tapcell -distance 18`` left three rows with a single tap 35.5 um from the row start, which is why the platform places its own columns.
+- Fillers: keel_hv_fill_2 then keel_hv_fill_1, widest first (review R2).
+- Constraints (flow/demo/comparator.sdc): a virtual clock of 10 ns, 2 ns input and output delays, keel_hv_buf_1 as the driving cell of every input, and 26 fF on every output (four keel_hv_inv_1 inputs and 5 fF of wire).
+
+Results
+-------
+
+From ``make block`` on 2026-12-22 (commit "make block checks that every library cell is placed ...").
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 61.44 x 65.52 um
+   * - core
+     - 38.40 x 43.68 um, 8 rows of 80 sites, 1677.3 um2
+   * - cells in the core
+     - 901.6 um2 (logic 817.7 um2, taps 83.9 um2), 54 % of the core
+   * - instances
+     - 231
+   * - router
+     - no violation
+
+.. list-table::
+   :header-rows: 1
+
+   * - master
+     - placed
+   * - keel_hv_inv_1
+     - 14
+   * - keel_hv_buf_1
+     - 4
+   * - keel_hv_nand3_1
+     - 27
+   * - keel_hv_nand4_1
+     - 6
+   * - keel_hv_nor3_1
+     - 1
+   * - keel_hv_tap_1
+     - 16
+   * - keel_hv_fill_1
+     - 30 (one from the netlist)
+   * - keel_hv_fill_2
+     - 133 (one from the netlist)
+
+``signoff run`` judged the routed block: every row cell used as now drawn, LVS with 260 devices matching, and no violation in the kit's KLayout DRC deck. It does not judge the block's timing, antennas or metal density, and metal fill is off.
+
+Timing
+------
+
+OpenSTA in flow/demo/timing.tcl times the routed block at tt and ss with our Liberty and the flow's RCX parasitics. There is only the one extraction, with typical RC, so the ss figures have slow devices and typical wires.
+
+The worst path at both corners runs from a[2] through invert_a2, less2, differ2, upper_both, upper_right, upper_merge, par_both, par_right, par_merge and par_buffer to par. It leaves the 2 ns input delay at 2 ns and arrives at 3.748 ns at tt (slack 4.252 ns) and at 4.678 ns at ss (slack 3.322 ns). The slowest stage is differ2, which drives six inputs (39 fF): 0.319 ns at tt and 0.499 ns at ss.
+
+``python -m keel.pathsum`` looks up each cell of that path in the Liberty tables at the input slew and load that the report gives (bilinear, inside the index ranges) and adds them up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OpenSTA path
+     - through the cells
+     - Liberty sum
+     - difference from the path
+   * - tt
+     - 1.748 ns
+     - 1.634 ns
+     - 1.627 ns
+     - -6.9 %
+   * - ss
+     - 2.678 ns
+     - 2.507 ns
+     - 2.518 ns
+     - -6.0 %
+
+The path is counted from the input's external delay, so it holds the input port's drive by keel_hv_buf_1 (0.113 ns at tt) and the wires, which the Liberty sum of the path's own cells leaves out. Through the cells alone the two agree within 0.5 %. ``make block`` fails if the tt sum is more than 20 % off the path.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - run of ``make block``
+     - wall (s)
+   * - 8 cores (the flow on 4 threads)
+     - 30.6
+   * - ``taskset -c 0,1`` (the flow on 2 threads)
+     - 27.7
+
+The flow itself takes 24 to 26 s. CTS runs and warns that there is no clock net, because the flow has no switch to leave it out.

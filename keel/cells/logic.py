@@ -95,28 +95,39 @@ def inverter(cell):
     return sheet
 
 
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+LENGTHS = {"nmos": T.nmos_length, "pmos": T.pmos_length}
+
+
+def stacked(sheet, cell, kind):
+    """The chain of the given kind from its rail to Y and the other kind's devices in parallel under or over it.
+
+    Returns the gate names from the rail, the chain's items, the parallel items, the chain's drain and
+    the left edge of the output column on the Metal2 track next to that drain."""
+    other = "pmos" if kind == "nmos" else "nmos"
+    chain = stack.chain(cell, kind)
+    widths, gates = chain.widths(), chain.gates()
+    series = [Contact(RAILS[kind])] + [Gate(name, width) for name, width in zip(gates, widths)] + [Contact("Y")]
+    parallel = alternating(gates, stack.single(cell, other), RAILS[other])
+    strip(sheet, kind, centred_left(sheet, strip_span(kind, series, LENGTHS[kind])), series, LENGTHS[kind])
+    strip(sheet, other, aligned_left(series, len(gates), LENGTHS[other]), parallel, LENGTHS[other])
+
+    rail_strip(sheet, series[0], RAILS[kind])
+    for contact in parallel[0::2]:
+        if contact.net == RAILS[other]:
+            rail_strip(sheet, contact, RAILS[other])
+
+    drain = series[-1]
+    output_track = max(t for t in T.metal2_tracks(sheet.width) if t + VIA_HALF <= drain.x0 + T.cont)
+    return gates, series, parallel, drain, snap(min(output_track - VIA_HALF, drain.x0))
+
+
 def nand(cell, sites):
     """NMOS chain from VSS (last input) to Y (input A); PMOS devices in parallel, VDD and Y contacts alternating."""
     sheet = Sheet(cell, sites * T.site_width)
     frame(sheet)
-    chain = stack.chain(cell, "nmos")
-    widths, gates = chain.widths(), chain.gates()
-    wp = stack.single(cell, "pmos")
-    lower = [Contact("VSS")] + [Gate(name, width) for name, width in zip(gates, widths)] + [Contact("Y")]
-    upper = alternating(gates, wp, "VDD")
-    strip(sheet, "nmos", centred_left(sheet, strip_span("nmos", lower, T.nmos_length)), lower, T.nmos_length)
-    strip(sheet, "pmos", aligned_left(lower, len(gates), T.pmos_length), upper, T.pmos_length)
-
-    rail_strip(sheet, lower[0], "VSS")
-    for contact in upper[0::2]:
-        if contact.net == "VDD":
-            rail_strip(sheet, contact, "VDD")
-
-    tracks = T.metal2_tracks(sheet.width)
-    drain = lower[-1]
-    output_track = max(t for t in tracks if t + VIA_HALF <= drain.x0 + T.cont)
-    output_left = snap(min(output_track - VIA_HALF, drain.x0))
-    input_pins(sheet, gates, lower[1:-1], upper[1::2], lower[1:-1], tracks,
+    gates, lower, upper, drain, output_left = stacked(sheet, cell, "nmos")
+    input_pins(sheet, gates, lower[1:-1], upper[1::2], lower[1:-1], T.metal2_tracks(sheet.width),
                lower[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space, lower_pins())
 
     bar_bottom = snap(pin_top() + BAR_GAP)
@@ -137,25 +148,9 @@ def nor(cell, sites):
     meet on a bar under them."""
     sheet = Sheet(cell, sites * T.site_width)
     frame(sheet)
-    chain = stack.chain(cell, "pmos")
-    widths, gates = chain.widths(), chain.gates()
-    wn = stack.single(cell, "nmos")
-    upper = [Contact("VDD")] + [Gate(name, width) for name, width in zip(gates, widths)] + [Contact("Y")]
-    lower = alternating(gates, wn, "VSS")
-    strip(sheet, "pmos", centred_left(sheet, strip_span("pmos", upper, T.pmos_length)), upper, T.pmos_length)
-    strip(sheet, "nmos", aligned_left(upper, len(gates), T.nmos_length), lower, T.nmos_length)
-
-    rail_strip(sheet, upper[0], "VDD")
-    for contact in lower[0::2]:
-        if contact.net == "VSS":
-            rail_strip(sheet, contact, "VSS")
-
+    gates, upper, lower, drain, output_left = stacked(sheet, cell, "pmos")
     pins = upper_pins()
-    tracks = T.metal2_tracks(sheet.width)
-    drain = upper[-1]
-    output_track = max(t for t in tracks if t + VIA_HALF <= drain.x0 + T.cont)
-    output_left = snap(min(output_track - VIA_HALF, drain.x0))
-    input_pins(sheet, gates, lower[1::2], upper[1:-1], upper[1:-1], tracks,
+    input_pins(sheet, gates, lower[1::2], upper[1:-1], upper[1:-1], T.metal2_tracks(sheet.width),
                upper[0].x0 + T.cont + T.metal1_space, output_left - T.metal1_space, pins)
 
     bar_top = snap(pins[1][0] - BAR_GAP)

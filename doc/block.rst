@@ -1,7 +1,7 @@
 Demonstrator block
 ==================
 
-The demonstrator block shows that the keel_hv cells work in a real block. It is a 4-bit magnitude comparator with a parity output, written by hand as a structural netlist of keel_hv cells (flow/demo/comparator.v), placed and routed by OpenROAD-flow-scripts on our own platform (flow/platform/keel_hv/), and judged by the routed check of ``signoff run`` on every landing.
+The demonstrator block shows that the keel_hv cells work in a real block. It is a 4-bit magnitude comparator with a parity output, written as a structural netlist of keel_hv cells (flow/demo/comparator.v), placed and routed by OpenROAD-flow-scripts on our own platform (flow/platform/keel_hv/), and judged by the routed check of ``signoff run`` on every landing.
 
 .. list-table::
    :header-rows: 1

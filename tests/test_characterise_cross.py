@@ -194,7 +194,7 @@ def test_delay_within_a_factor_of_two_of_rc(build, plain):
     for key, device in (("cell_fall", "pulldown"), ("cell_rise", "pullup")):
         hand = 0.69 * 0.75 * vdd / currents[device] * (0.015e-12 + own) * 1e9
         delay = at(arc[key], 0.02, 0.015)
-        assert 0.5 < delay / hand < 2, f"{key}: {delay:.4f} ns against {hand:.4f} ns by hand"
+        assert 0.5 < delay / hand < 2, f"{key}: {delay:.4f} ns against {hand:.4f} ns from 0.69 R C"
 
 
 # INTERNAL ENERGY

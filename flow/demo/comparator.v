@@ -1,4 +1,4 @@
-// Four-bit magnitude comparator with the parity of both operands, built by hand from keel_hv cells.
+// Four-bit magnitude comparator with the parity of both operands, as a structural netlist of keel_hv cells.
 module comparator (a, b, gt, lt, eq, par);
   input [3:0] a;
   input [3:0] b;

@@ -75,7 +75,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - sg13g2_fill_2, 3.6288
      - no device
 
-Every chain keeps alpha = 0.85 until the taper study picks its value. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut.
+Every chain keeps alpha = 0.85 until the taper study picks its value. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut. keel_hv_fill_1 and keel_hv_fill_2 carry only the row's rails, NWell, pSD, ThickGateOx and DigiBnd, continuous with their neighbours, and their stated bench (benches/fill.sp) bounds the DC current between the rails (at most 0.01 nA) and the capacitance that each adds (at most 1 fF) at tt and ss.
 
 Cells still to come
 -------------------

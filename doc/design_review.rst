@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan had one design review before any design work, with nine findings (R1 to R9). We keep each one here with the test or run that covers it and where that stands.
+The plan had one design review before any design work, with nine findings (R1 to R9), and two later rounds added R10 to R14 and R15 to R22. We keep each one here with the test or run that covers it and where that stands.
 
 The project now builds the row template and the thirteen row cells of the first release (keel_hv_inv_1, keel_hv_buf_1, keel_hv_nand3_1, keel_hv_nand4_1, keel_hv_nor3_1, keel_hv_tie_1, keel_hv_spare_1, keel_hv_tap_1, keel_hv_fill_1, keel_hv_fill_2, keel_hv_decap_4, keel_hv_decap_8 and keel_hv_antenna_1, every chain at the taper study's pick), with schematics, LEF, Verilog models, Liberty at tt, ss and ff from our own characterisation, the taper geometry check (``make check-taper``) with the reversed-taper fault, and the taper study (``make study``, doc/taper_results.rst). CI routes the demonstrator block (``make block``, doc/block.rst) and runs ``signoff run signoff/keel_hv.toml``. Where the test of a finding comes with a later part, the status names the signoff/pending key that lists it.
 
@@ -134,3 +134,67 @@ The second review of the plan (issue 4) gave the cases below.
      - Each spare gate (NAND3, NOR3 and inverter) gets input and output pins, with its logic and arcs in every view. Its unused inputs are held from keel_hv_tie_1 through routed nets of the block, so a repair changes only metal.
      - ``signoff`` lef, logic and arcs on the spare cell
      - Covered now. keel_hv_spare_1 has the pins A1 B1 C1 Y1, A2 B2 C2 Y2 and A3 Y3, with their functions and arcs in the Verilog, Liberty and LEF views, and ``signoff run`` passes lef, logic and arcs on it at tt, ss and ff. In the block its inputs come from keel_hv_tie_1 by routed nets (R13).
+
+Third round
+-----------
+
+The third round read the plan's sections on sequential cells, domino gates, the CI budget and the order of work from item 8 (R15 to R18), and second simulations of the built study, written apart from keel/taper, gave R19 to R22. R15 to R18 concern cells and a block that are not built yet, so their status names what will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 24 24 18 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status now
+   * - R15
+     - high
+     - Setup and hold tables on the eight-slew index of keel/characterise/grid.py at three corners would take about 39 core-minutes, against 8 budgeted.
+     - Constraint tables have their own index of three D slews by three CLK slews, eight bisection steps, and a budget of 12 core-minutes.
+     - the flip-flop's stage times in doc/ci_budget.rst
+     - Open. keel_hv_dff_1 is not built yet (signoff/pending, keel:cell:later).
+   * - R16
+     - medium
+     - keel_hv_dfrtp_1 added after the registered block would have nothing that instantiates it, so the routed check would fail on its landing.
+     - keel_hv_dfrtp_1 lands with a RESET_B port on the block and some registers of that kind.
+     - ``signoff`` routed
+     - Open. keel_hv_dfrtp_1 is not built yet (signoff/pending, keel:cell:later).
+   * - R17
+     - medium
+     - The plan placed domino chains in the paper's first category, while the study's sweep then found category 1 only for the four-high chain.
+     - The claim is removed, and each domino chain's category is measured at its own node load.
+     - the domino gates' study run
+     - Open, as no domino gate is built. The study now finds category 1 for every bare chain (R20), below r = 0.43 for the three-high NMOS chain at tt, which a dynamic node with an inverter on it (r of about 2) does not reach.
+   * - R18
+     - low
+     - This flow reads CTS_BUF_LIST, not CTS_BUF_CELL, so a platform that set only CTS_BUF_CELL would leave the clock tree's buffers to the tool.
+     - The platform sets CTS_BUF_LIST, and the block report prints the masters in the tree.
+     - the block report
+     - Open. The block has no clock yet, and the platform sets neither variable.
+   * - R19
+     - high
+     - Rescored from the study's figures with each weight moved by 0.05, the worst score rose strictly as alpha fell for every stack, so the best tapered alpha was always the measured alpha nearest 1 (0.95 after one refinement pass, 0.975 after two).
+     - Each chain takes the smallest alpha whose worst score is at most 5 % above the untapered chain's, found by bisection over the drawn layouts with a fixed number of steps.
+     - tests/test_taper_score.py (a rising score table, searched from two different starting sets to the same answer), and the study run
+     - PICK_STATUS
+   * - R20
+     - high
+     - The chain bench swept r from 0.5, so the listed misses of category 1 for the three-high chains described the sweep and not the chains.
+     - r from 0.02 to 20, with each load also given on the paper's scale, (C_L + C_out) / C_0 of equation (3).
+     - tests/test_taper_chains.py and tests/test_taper_c0.py (range, paper scale at one point, C_out against its junction figures), and the study run
+     - CATEGORY_STATUS
+   * - R21
+     - medium
+     - The short-circuit energy took off a 1 ps stepped input's charge, which leaves a negative figure at a fanout of one inverter, where the score stops.
+     - The energy is VDD times the integral of the smaller of the load inverter's two source currents, each clipped at zero in the direction from VDD to VSS. The stepped figure is kept as the second method.
+     - tests/test_taper_bench.py (one inverter and no wire on the output), tests/test_taper_cross.py (both methods at one point)
+     - ENERGY_STATUS
+   * - R22
+     - medium
+     - alpha_min took the narrowest device as 0.26 um, but the drawn output contact needs 0.30 um of Activ, so alpha 0.78 on a seven-high chain passed the check and then failed to draw.
+     - alpha_min from the narrowest width that the layout contacts, TEMPLATE.narrowest_device (Cont and 0.07 um of Activ on each side), which keel/cells/draw.py also reads.
+     - tests/test_stack.py and tests/test_template.py (0.295 and 0.30 um, and the seven-high chain at 0.78, 0.7937 and 0.7938)
+     - Covered now. alpha_min is 0.500 for the three-high NMOS chains, 0.630 for the four-high and 0.333 for the PMOS chain, and every alpha of the study lies above it.

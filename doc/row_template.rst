@@ -58,11 +58,11 @@ Template
      - 0.30 um apart, the Activ width step 0.23 um past the wider gate and 0.07 um short of the narrower one
      - Act.c (0.23) and Gat.d (0.07). The gap is also above Gat.b1 (0.25).
    * - narrowest device
-     - 0.26 um
-     - Cont (Cnt.a, 0.16) with Cnt.c inside DigiBnd (0.05) on each side, which the kit's KLayout deck reports as Cnt.c.digibnd
+     - 0.30 um
+     - one contact row as the layout draws it, Cont (Cnt.a, 0.16) with 0.07 um of Activ on each side. The rules alone (Cnt.c.digibnd, 0.05) would allow 0.26 um, but the drawing cannot contact that.
    * - alpha_min
-     - (0.26 / W_0)^(1/n) for an n+1 high stack
-     - keeps the device at the output at 0.26 um (0.465 for keel_hv_nand3_1, W_0 = 1.20 um, n = 2)
+     - (0.30 / W_0)^(1/n) for an n+1 high stack
+     - keeps the device at the output at 0.30 um (0.500 for keel_hv_nand3_1, W_0 = 1.20 um, n = 2)
    * - signal pins
      - Metal1, each covering a Metal2 track and at least two Metal1 tracks
      - router access from Metal2

@@ -37,7 +37,6 @@ class Template:
     stack_gap: float = 0.30
     step_past_wider: float = 0.23
     step_short_of_narrower: float = 0.07
-    narrowest_device: float = 0.26
 
     # CONTACTS AND METAL1
     cont: float = 0.16
@@ -84,12 +83,16 @@ class Template:
         need(self.step_short_of_narrower >= 0.07 - 1e-9, "a stack step lies nearer than Gat.d (0.07) to the narrower gate")
         need(close(self.stack_gap, self.step_past_wider + self.step_short_of_narrower),
              "the stack gap is not the two step distances added")
-        need(self.narrowest_device >= self.cont + 2 * 0.05 - 1e-9,
-             "the narrowest device cannot hold its output contact (Cont 0.16 and Cnt.c.digibnd 0.05)")
+        need(self.cont_in_activ >= 0.05 - 1e-9, "Activ encloses a contact by less than Cnt.c.digibnd (0.05)")
         need(0 < self.nmos_bottom < self.nmos_top < self.pmos_bottom < self.pmos_top < self.row_height,
              "the device bands are out of order")
         need(self.tap_pitch <= 40.0 - self.site_width, "taps are further apart than LU.a and LU.b (20 um each way) allow")
         return found
+
+    @property
+    def narrowest_device(self):
+        """Least Activ width that holds one contact row as the layout draws it, so the least device width."""
+        return round(self.cont + 2 * self.cont_in_activ, 3)
 
     @property
     def max_nmos_width(self):

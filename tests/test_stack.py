@@ -35,7 +35,7 @@ def test_gates_from_the_rail():
 
 # ALPHA LIMITS
 def test_alpha_min_of_nand3():
-    assert stack.alpha_min(1.2, 3) == pytest.approx((0.26 / 1.2) ** 0.5)
+    assert stack.alpha_min(1.2, 3) == pytest.approx((0.30 / 1.2) ** 0.5)
 
 
 def test_alpha_just_under_alpha_min_raises():
@@ -44,13 +44,24 @@ def test_alpha_just_under_alpha_min_raises():
 
 
 def test_alpha_just_over_alpha_min_passes():
-    assert with_values(alpha=stack.alpha_min(1.2, 3) + 1e-6).widths() == [1.2, 0.56, 0.26]
+    assert with_values(alpha=stack.alpha_min(1.2, 3) + 1e-6).widths() == [1.2, 0.6, 0.3]
 
 
 def test_output_device_just_under_the_narrowest_width_raises():
-    with pytest.raises(ValueError, match="output device would be 0.255 um"):
-        with_values(alpha=0.4632).widths()
-    assert with_values(alpha=stack.alpha_min(1.2, 3)).widths()[-1] == 0.26
+    with pytest.raises(ValueError, match="output device would be 0.295 um"):
+        with_values(alpha=0.4965).widths()
+    assert with_values(alpha=stack.alpha_min(1.2, 3)).widths()[-1] == 0.3
+
+
+@pytest.mark.parametrize("alpha, drawable", [(0.78, False), (0.7937, False), (0.7938, True)])
+def test_seven_high_chain_against_the_contacted_width(alpha, drawable):
+    # At alpha 0.78 the output device is 0.27 um, which a 0.26 um bound let through and no contact fits.
+    chain = with_values(inputs=tuple("ABCDEFG"), alpha=alpha)
+    if drawable:
+        assert chain.widths()[-1] >= 0.30
+    else:
+        with pytest.raises(ValueError, match="under alpha_min"):
+            chain.widths()
 
 
 def test_alpha_over_one_raises():

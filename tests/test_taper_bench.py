@@ -18,14 +18,32 @@ TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
 
 
 # FIGURE LINES
-def log(step=5e-13, figures=(1.6e-10, 1.3e-10, 3.7e-10, 3.7e-10, 5e-15), fallen=0.0, risen=3.3):
+def log(step=5e-13, figures=(1.6e-10, 1.3e-10, 3.7e-10, 3.7e-10, 5e-15, -2e-15), fallen=0.0, risen=3.3):
     return "Note: x\nkeel " + " ".join(str(value) for value in (step, *figures, fallen, risen)) + "\n"
+
+
+def energies(short_circuit, lead=-2e-15):
+    return log(figures=(1.6e-10, 1.3e-10, 3.7e-10, 3.7e-10, short_circuit, lead))
 
 
 def test_figures_are_read_in_their_units():
     figures = bench.parse(log(), "job", 3.3)
     assert figures == pytest.approx({"delay_chain_ns": 0.16, "delay_other_ns": 0.13, "transition_chain_ns": 0.37,
-                                     "fall_time_ns": 0.37, "short_circuit_fj": 5.0})
+                                     "fall_time_ns": 0.37, "short_circuit_fj": 5.0, "lead_fj": -2.0})
+
+
+@pytest.mark.parametrize("edge, expected", [("fall", -2.0 + 3.3 * 1.5), ("rise", -2.0 + 3.3 * 0.5)])
+def test_stepped_energy_takes_the_edge_terminal_charge_off(edge, expected):
+    figures = bench.through(bench.parse(log(), "job", 3.3), edge, {"fall": -1.5e-15, "rise": -0.5e-15}, 3.3)
+    assert "lead_fj" not in figures
+    assert figures["short_circuit_stepped_fj"] == pytest.approx(expected)
+    assert figures["short_circuit_fj"] == pytest.approx(5.0)
+
+
+def test_energy_just_past_zero():
+    assert bench.parse(energies(0.0), "job", 3.3)["short_circuit_fj"] == 0.0
+    with pytest.raises(JobError, match="short_circuit_fj is -0.001 fJ, negative"):
+        bench.parse(energies(-1e-18), "job", 3.3)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -36,7 +54,12 @@ def test_figures_are_read_in_their_units():
     (log().replace("1.3e-10", "1.3e-1x"), "not a number"),
     (log(fallen=0.034), "not settled at the end of its fall"),
     (log(risen=3.266), "not settled at the end of its rise"),
-    (log(figures=(1.6e-10, -1e-12, 3.7e-10, 3.7e-10, 5e-15)), "delay_other_ns is -1e-12 s, not positive"),
+    (log(figures=(1.6e-10, -1e-12, 3.7e-10, 3.7e-10, 5e-15, 0)), "delay_other_ns is -1e-12 s, not positive"),
+    (energies(-5e-15), "short_circuit_fj is -5 fJ, negative"),
+    (energies("nan"), "not finite"),
+    (energies("5e-1x"), "not a number"),
+    (log().replace(" -2e-15", ""), "garbled"),
+    (energies(5e-15, "-inf"), "not finite"),
     (log(step=3.71e-11), "transition_chain_ns 370.000 ps spans fewer than 10 steps"),
 ])
 def test_missing_or_garbled_output_fails(text, message):
@@ -74,8 +97,14 @@ def test_bad_load_inverter_fails(edit, message):
 def test_deck_takes_the_chain_edge(cell, kind, chain, other, time, source, window):
     text = bench.gate_deck(circuit(cell), kind, "cell.spice", "inv.spice", "probe.spice",
                            ["A", "B", "C", "Y", "VDD", "VSS"], TT, "B", 0.02)
-    assert f'echo "keel $step $&{chain} $&{other} $&{time} $&fall_time $&e_sc $&v_f $&v_r"' in text
-    assert f"meas tran q_sc integ i({source})" in text and window in text
+    lines = text.splitlines()
+    assert f'echo "keel $step $&{chain} $&{other} $&{time} $&fall_time $&e_sc $&e_lead $&v_f $&v_r"' in lines
+    assert "let lead_n = (i(VSN) + abs(i(VSN))) / 2" in lines and "let lead_p = (i(VSP) + abs(i(VSP))) / 2" in lines
+    assert "let smaller = (lead_n + lead_p - abs(lead_n - lead_p)) / 2" in lines
+    assert f"meas tran q_sc integ smaller {window}" in lines
+    assert "let e_sc = 3.3 * q_sc" in lines
+    assert f"meas tran q_lead integ i({source}) {window}" in lines
+    assert "let e_lead = 3.3 * q_lead" in lines
     assert "VA n_A 0 dc 3.3" in text or "VA n_A 0 dc 0" in text
 
 
@@ -137,6 +166,28 @@ def test_figures_are_taken_on_the_chain_edge(variants, monkeypatch, name, edge):
     texts = run_jobs(jobs, build / "swapped", 2)
     with pytest.raises(AssertionError):
         on_chain_edge(bench.parse(texts[jobs[0].name], jobs[0].name, TT["vdd"]), reference, edge)
+
+
+# SHORT-CIRCUIT ENERGY AT LIGHT LOAD
+def test_short_circuit_energy_at_one_inverter_without_wire(variants, monkeypatch):
+    """The gate drives the probe inverter alone, with no wire on Y. The probe keeps its own 5 fF, as in the
+    stepped run whose terminal charge the stepped figure takes off."""
+    name = "keel_hv_nand3_1_a100"
+    build = variants[name]
+    monkeypatch.setattr(bench, "LOADS", 1)
+    jobs = [job for job in plan(build.parent, {"nand3": [name]}, [TT], (0.02,))
+            if job.kind == "reference" or job.row["pin"] == "A"]
+    reference, gate = jobs
+    wire = f"CW n_Y 0 {bench.WIRE_F:g}\n"
+    assert wire in gate.deck and "XL1 " not in gate.deck
+    gate.deck = gate.deck.replace(wire, "")
+    texts = run_jobs(jobs, build / "light", 2)
+    charges = bench.parse_reference(texts[reference.name], reference.name)
+    figures = bench.through(bench.parse(texts[gate.name], gate.name, TT["vdd"]), "fall", charges, TT["vdd"])
+
+    assert figures["short_circuit_fj"] > 0
+    # The stepped figure's defect: at this load the lead's charge falls below the stepped run's terminal charge.
+    assert figures["short_circuit_stepped_fj"] < 0
 
 
 def test_variant_without_netlist_fails(tmp_path):

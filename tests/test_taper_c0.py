@@ -7,6 +7,7 @@ from keel.characterise.__main__ import CONFIG, corners
 from keel.characterise.run import JobError
 from keel.taper import c0
 from keel.template import TEMPLATE as T
+from conftest import read
 
 CELL = stack.variant("keel_hv_nand3_1", 1.0)
 TT, SS = corners(CONFIG, ["tt", "ss"])
@@ -22,6 +23,17 @@ X1 upper B lower VSS sg13_hv_nmos w=1.2u l=0.45u
 X2 lower C VSS VSS sg13_hv_nmos w=1.2u l=0.45u
 X5 Y A upper VSS sg13_hv_nmos w=1.2u l=0.45u
 .ends keel_hv_nand3_1_a100
+"""
+
+
+NOR = stack.variant("keel_hv_nor3_1", 1.0)
+NOR_TEXT = """* chain with its inner nets renamed
+.subckt keel_hv_nor3_1_a100 A B C Y VDD VSS
+X0 Y C VSS VSS sg13_hv_nmos w=0.8u l=0.45u
+X2 upper B lower VDD sg13_hv_pmos w=2.7u l=0.4u
+X3 lower C VDD VDD sg13_hv_pmos w=2.7u l=0.4u
+X4 Y A upper VDD sg13_hv_pmos w=2.7u l=0.4u
+.ends keel_hv_nor3_1_a100
 """
 
 
@@ -162,6 +174,68 @@ def test_result_is_read_in_ff():
     assert c0.parse("keel 2.5e-16 8e-14\n", "job", -c0.SWING) == pytest.approx(2.5)
 
 
+# OUTPUT NODE
+
+def output_sources(text):
+    return [line for line in text.splitlines() if line.startswith("V") and line.split()[1] == "Y"]
+
+
+def test_output_deck_swings_the_output_alone():
+    text, away = c0.output_deck(CHAIN_TEXT, CELL, chain(), TT)
+    assert away == -3.3
+    assert output_sources(text) == ["Vnode Y 0 pwl(0.0000p 3.3 100.0000p 3.3 1100.0000p 0 1200.0000p 0 "
+                                    "2200.0000p 3.3 2300.0000p 3.3)"]
+    for line in ("Vhold1 lower 0 0", "Vhold2 upper 0 0", "Vgate_A A 0 0", "Vgate_B B 0 0", "Vgate_C C 0 0"):
+        assert line in text.splitlines()
+    assert "output capacitance of node Y at tt, gates off" in text
+
+    text, away = c0.output_deck(NOR_TEXT, NOR, stack.chains(NOR)[0], SS)
+    assert away == 3.0
+    assert output_sources(text) == ["Vnode Y 0 pwl(0.0000p 0 100.0000p 0 1100.0000p 3 1200.0000p 3 "
+                                    "2200.0000p 0 2300.0000p 0)"]
+    for line in ("Vhold1 lower 0 3", "Vhold2 upper 0 3", "Vgate_A A 0 3", "Vgate_B B 0 3", "Vgate_C C 0 3"):
+        assert line in text.splitlines()
+
+
+def test_c0_deck_keeps_the_output_at_the_far_rail():
+    text, away = c0.c0_deck(CHAIN_TEXT, CELL, chain(), TT)
+    assert away == c0.SWING and output_sources(text) == ["Voutput Y 0 3.3"]
+    assert "Vnode lower 0 pwl(0.0000p 0 100.0000p 0 1100.0000p 0.1 1200.0000p 0.1 2200.0000p 0 2300.0000p 0)" in text
+    assert "Vhold1 upper 0 0" in text and "Vhold2" not in text
+
+
+@pytest.mark.parametrize("conduction, passes", [("2.49e-17", True), ("-2.49e-17", True),
+                                                ("2.51e-17", False), ("-2.51e-17", False)])
+def test_output_conduction_limit(conduction, passes):
+    text = f"keel 2.5e-15 {conduction}\n"
+    assert c0.parse(text, "job", -3.3) == pytest.approx(2.5e-15 / 3.3 * 1e15)
+    if passes:
+        c0.parse(text, "job", -3.3, c0.LEAK)
+    else:
+        with pytest.raises(JobError, match="conducts 2.51e-17 C against a displacement of 2.5e-15 C"):
+            c0.parse(text, "job", -3.3, c0.LEAK)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 result lines"),
+    ("keel 2.5e-15\n", "garbled result line"),
+    ("keel 2.5e-15 nan\n", "not finite"),
+    ("keel -2.5e-15 1e-19\n", "not positive"),
+])
+def test_garbled_output_result_fails(text, message):
+    with pytest.raises(JobError, match=message):
+        c0.parse(text, "job", -3.3, c0.LEAK)
+
+
+def test_missing_or_broken_output_netlist_fails(tmp_path):
+    with pytest.raises(JobError, match=f"{CELL}.spice: no extracted netlist for {CELL}"):
+        c0.measure_output(tmp_path / f"{CELL}.spice", CELL, chain(), TT, tmp_path / "runs")
+    path = tmp_path / f"{CELL}.spice"
+    path.write_text(CHAIN_TEXT.replace("X5 Y A upper", "X5 other A upper"))
+    with pytest.raises(JobError, match="ends on other, not on a port"):
+        c0.measure_output(path, CELL, chain(), TT, tmp_path / "runs")
+
+
 # SIMULATION
 
 @pytest.fixture(scope="module")
@@ -196,3 +270,57 @@ def test_ramp_is_slow_enough(netlist, tmp_path, monkeypatch):
     first = c0.measure(netlist, CELL, chain(), TT, tmp_path / "first")
     monkeypatch.setattr(c0, "RAMP_NS", 2 * c0.RAMP_NS)
     assert c0.measure(netlist, CELL, chain(), TT, tmp_path / "second") == pytest.approx(first, rel=0.005)
+
+
+# OUTPUT NODE BY SIMULATION
+
+@pytest.fixture(scope="module")
+def bare(extract):
+    return {cell: extract(cell) / "extracted" / f"{cell}.spice"
+            for cell in ("keel_hv_chain3n_a100", "keel_hv_chain3p_a100")}
+
+
+def output_hand(path, corner):
+    """The output's drain junctions from Magic's ad and pd with the kit's junction figures over the whole swing,
+    the top gate's overlap at its oxide figure and every wiring capacitor on the output."""
+    devices, capacitors = read(path)
+    junction, overlap = 0.0, 0.0
+    for device in devices:
+        found = c0.junction(device.model, corner["process"])
+
+        def figure(part):
+            return part.over_swing(corner["temp"], found.reference, corner["vdd"])
+
+        for terminal, area, perimeter in ((device.drain, device.drain_area, device.drain_perimeter),
+                                          (device.source, device.source_area, device.source_perimeter)):
+            if terminal == "Y":
+                junction += (figure(found.bottom) * area + figure(found.sti) * (perimeter - device.width)
+                             + figure(found.gate) * device.width)
+                overlap += device.overlap
+    wiring = sum(farads for nets, farads in capacitors if "Y" in nets)
+    return (junction + overlap + wiring) * 1e15
+
+
+@pytest.mark.parametrize("cell", ["keel_hv_chain3n_a100", "keel_hv_chain3p_a100"])
+def test_output_against_hand_calculation(bare, tmp_path, cell):
+    # When run at tt, 3n: 0.319 fF junction, 0.301 fF overlap and 0.323 fF wiring make 0.942 fF, simulated
+    # 0.866 fF. 3p: 0.697 + 0.144 + 0.863 = 1.704 fF, simulated 1.705 fF. The overlap is taken at its oxide
+    # figure, while the model depletes the drain under the gate, so the hand figure reads high.
+    simulated = c0.measure_output(bare[cell], cell, stack.chains(cell)[0], TT, tmp_path)
+    assert 1 / c0.BOUND <= simulated / output_hand(bare[cell], TT) <= c0.BOUND
+
+
+def test_output_with_the_gates_on_conducts(bare, tmp_path, monkeypatch):
+    monkeypatch.setattr(c0, "output_deck", lambda text, cell, chain, corner: c0.swing_deck(
+        text, cell, chain, corner, gates_on=True, swing_output=True))
+    cell = "keel_hv_chain3n_a100"
+    with pytest.raises(JobError, match="conducts"):
+        c0.measure_output(bare[cell], cell, stack.chains(cell)[0], TT, tmp_path)
+
+
+def test_output_ramp_is_slow_enough(bare, tmp_path, monkeypatch):
+    cell = "keel_hv_chain3p_a100"
+    first = c0.measure_output(bare[cell], cell, stack.chains(cell)[0], TT, tmp_path / "first")
+    monkeypatch.setattr(c0, "RAMP_NS", 2 * c0.RAMP_NS)
+    assert c0.measure_output(bare[cell], cell, stack.chains(cell)[0], TT, tmp_path / "second") == pytest.approx(
+        first, rel=0.005)

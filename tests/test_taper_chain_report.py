@@ -1,5 +1,7 @@
 import pathlib
 
+import pytest
+
 from keel.taper import chain_report, kpex
 
 CASES = pathlib.Path(__file__).parent / "cases" / "kpex"
@@ -7,11 +9,13 @@ CELL = "keel_hv_chain3n_a100"
 
 
 def made():
-    c0_rows = [{"stack": "nand3", "corner": "tt", "c0_on_ff": 2.5, "c0_off_ff": 0.9, "eq3_ff": 0.35, "within": False}]
+    c0_rows = [{"stack": "nand3", "corner": "tt", "c0_on_ff": 2.5, "c0_off_ff": 0.9, "eq3_ff": 0.35, "within": False,
+                "output_ff": 0.85}]
     result = {
-        "categories": [{"stack": "nand3", "corner": "tt", "r": r, "load_ff": 2.5 * r, "category": 2 if r < 1 else 3}
-                       for r in (0.5, 0.9, 1.1, 20.0)],
-        "boundaries": [{"stack": "nand3", "corner": "tt", "from": 2, "to": 3, "r_low": 0.9, "r_high": 1.1, "r": 0.995}],
+        "categories": [{"stack": "nand3", "corner": "tt", "r": r, "load_ff": 2.5 * r, "paper": (2.5 * r + 0.85) / 0.35,
+                        "category": 2 if r < 1 else 3} for r in (0.02, 0.9, 1.1, 20.0)],
+        "boundaries": [{"stack": "nand3", "corner": "tt", "from": 2, "to": 3, "r_low": 0.9, "r_high": 1.1, "r": 0.995,
+                        "paper_low": 8.857, "paper_high": 10.29, "paper": 9.536}],
         "plateaus": [{"stack": "nand3", "alpha": 1.0, "corner": "tt", "vt0": 0.65, "plateau_v": 0.98, "a4_v": 1.118,
                       "error_a4": -0.123, "balance_v": 1.118, "error_balance": -0.123},
                      {"stack": "nand3", "alpha": 0.7, "corner": "tt", "vt0": 0.66, "plateau_v": None, "a4_v": 1.116,
@@ -31,6 +35,37 @@ def test_section_holds_every_table_and_miss():
     assert "     - 7.14\n     - miss" in text
     assert "     - 0.9950" not in text and "     - 0.995\n" in text
     assert "none" in text
+    assert "18 loads from r = 0.02 to 20" in text and "(C_L + C_out) / C_0 of equation (3)" in text
+    # 0.02 x 2.5 / 0.85 = 5.9 %
+    assert "the load is 5.9 % to 5.9 % of C_out" in text
+
+
+def test_loads_on_both_scales():
+    c0_rows, result, rows = made()
+    text = "\n".join(chain_report.section(c0_rows, result, rows, []))
+    # the sweep's ends on the paper's scale: (0.02 x 2.5 + 0.85) / 0.35 = 2.571, (20 x 2.5 + 0.85) / 0.35 = 145.3
+    assert "   * - nand3\n     - tt\n     - 2.500\n     - 0.8500\n     - 0.3500\n     - 2.57 to 145\n" in text
+    assert "   * - 0.0200\n     - 0.0500\n     - 2.57\n     - 2\n" in text
+    assert "     - 1.10\n     - 0.995\n     - 9.54\n" in text
+    for column in ("paper scale", "C_out (fF)"):
+        assert f"     - {column}\n" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_share_of_c_out_takes_the_least_and_greatest(order):
+    c0_rows, result, rows = made()
+    # 0.02 x 4.2 / 1.7 = 4.94 % for the second row, 5.88 % for the first
+    c0_rows.append({**c0_rows[0], "stack": "nor3", "c0_on_ff": 4.2, "output_ff": 1.7, "eq3_ff": 0.83})
+    text = "\n".join(chain_report.section(c0_rows[::order], result, rows, []))
+    assert "the load is 4.9 % to 5.9 % of C_out" in text
+
+
+@pytest.mark.parametrize("part, field", [("c0", "output_ff"), ("categories", "paper"), ("boundaries", "paper")])
+def test_missing_figure_fails(part, field):
+    c0_rows, result, rows = made()
+    del (c0_rows if part == "c0" else result[part])[0][field]
+    with pytest.raises(KeyError, match=field):
+        chain_report.section(c0_rows, result, rows, [])
 
 
 def test_section_without_misses_says_so():

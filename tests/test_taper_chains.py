@@ -83,16 +83,17 @@ def test_category_refuses_garbled_figures(figures, message):
 
 def test_grid_is_spaced_by_ratio():
     loads = chains.grid()
-    assert len(loads) >= 10 and loads[0] == pytest.approx(0.5) and loads[-1] == pytest.approx(20)
+    assert len(loads) == 18 and loads[0] == pytest.approx(0.02) and loads[-1] == pytest.approx(20)
     ratios = [high / low for low, high in zip(loads, loads[1:])]
-    assert ratios == pytest.approx([40 ** (1 / 9)] * 9)
+    # 1000 ** (1 / 17) = 1.5013
+    assert ratios == pytest.approx([1.5013107] * 17)
     for arguments in ((0.5, 20, 1), (20, 0.5, 10), (0, 20, 10)):
         with pytest.raises(ValueError, match="load grid"):
             chains.grid(*arguments)
 
 
 # A made chain: the tapered delay is shorter below R1 and the tapered transition below R2. R1 and R2
-# lie inside one interval of the grid (1.135 to 1.710), so the grid sees category 1 and then 3.
+# lie inside one interval of the grid (1.163 to 1.747), so the grid sees category 1 and then 3.
 R1, R2 = 1.30, 1.36
 
 
@@ -116,7 +117,7 @@ def test_bisection_finds_a_narrow_category_2():
     measure = Made()
     loads = chains.grid()
     points = chains.sweep(measure, ["nand3 tt"], loads)
-    assert [chains.category(points["nand3 tt"][r]) for r in loads] == [1] * 3 + [3] * 7
+    assert [chains.category(points["nand3 tt"][r]) for r in loads] == [1] * 11 + [3] * 7
 
     points, found = chains.boundaries(measure, points, steps=chains.STEPS)
     edges = found["nand3 tt"]
@@ -136,7 +137,7 @@ def test_too_few_steps_step_over_category_2():
     points = chains.sweep(measure, ["nand3 tt"], chains.grid())
     points, found = chains.boundaries(measure, points, steps=1)
     assert [(edge["from"], edge["to"]) for edge in found["nand3 tt"]] == [(1, 3)]
-    assert chains.absent(points) == {"nand3 tt": ["category 2 does not appear for r from 0.5 to 20 (11 loads)"]}
+    assert chains.absent(points) == {"nand3 tt": ["category 2 does not appear for r from 0.02 to 20 (19 loads)"]}
 
 
 def test_each_stack_keeps_its_own_boundaries():
@@ -155,13 +156,50 @@ def test_category_that_never_appears_is_a_miss_with_its_range():
     points, found = chains.boundaries(measure, points)
     assert found == {"only": []}
     assert chains.absent(points) == {"only": [
-        "category 2 does not appear for r from 0.5 to 20 (10 loads)",
-        "category 3 does not appear for r from 0.5 to 20 (10 loads)"]}
+        "category 2 does not appear for r from 0.02 to 20 (18 loads)",
+        "category 3 does not appear for r from 0.02 to 20 (18 loads)"]}
 
 
 def test_measurement_without_a_load_fails():
-    with pytest.raises(ValueError, match="no figures at r = 0.5"):
+    with pytest.raises(ValueError, match="no figures at r = 0.02"):
         chains.sweep(lambda requests: {"a": {}}, ["a"], chains.grid())
+
+
+# PAPER SCALE
+
+def test_paper_ratio_worked():
+    # r = 0.43 on C_0 = 2.56 fF is 1.1008 fF, with C_out = 0.87 fF 1.9708 fF, over 0.352 fF 5.59886
+    assert chains.paper_ratio(0.43 * 2.56, 0.87, 0.352) == pytest.approx(5.598864, abs=1e-6)
+
+
+def made_result():
+    return {"categories": [{"stack": "nand3", "corner": "tt", "r": r, "load_ff": 2.56 * r, "category": 1}
+                           for r in (0.02, 20.0)],
+            "boundaries": [{"stack": "nand3", "corner": "tt", "from": 1, "to": 2, "r_low": 0.4, "r_high": 0.5,
+                            "r": math.sqrt(0.2)}],
+            "jobs": 4}
+
+
+def test_paper_scale_of_the_rows():
+    found = chains.paper_scale(made_result(), {"nand3": 2.56}, {("nand3", "tt"): 0.87}, {"nand3": 0.352})
+    # 0.02 x 2.56 = 0.0512 fF, (0.0512 + 0.87) / 0.352 = 2.61705; 20 x 2.56 = 51.2 fF, 52.07 / 0.352 = 147.926
+    assert [row["paper"] for row in found["categories"]] == pytest.approx([2.617045, 147.926136], abs=1e-6)
+    edge = found["boundaries"][0]
+    assert (edge["paper_low"], edge["paper_high"]) == pytest.approx(((1.024 + 0.87) / 0.352, (1.28 + 0.87) / 0.352))
+    assert edge["paper"] == pytest.approx((math.sqrt(0.2) * 2.56 + 0.87) / 0.352)
+    assert found["jobs"] == 4 and "paper" not in made_result()["categories"][0]
+
+
+@pytest.mark.parametrize("output, eq3, message", [
+    ({}, {"nand3": 0.352}, "C_out = None fF"),
+    ({"nand3": math.nan}, {"nand3": 0.352}, "C_out = nan fF"),
+    ({"nand3": 0.87}, {("nand3", "ss"): 0.352}, "C_0 of equation [(]3[)] = None fF"),
+    ({"nand3": 0.87}, {"nand3": "0.352"}, "C_0 of equation [(]3[)] = '0.352' fF"),
+    ({"nand3": 0.87}, {"nand3": 0.0}, "C_0 of equation [(]3[)] = 0.0 fF"),
+])
+def test_paper_scale_without_a_figure_fails(output, eq3, message):
+    with pytest.raises(ValueError, match=f"nand3 at tt: {message}"):
+        chains.paper_scale(made_result(), {"nand3": 2.56}, output, eq3)
 
 
 # PLATEAU FINDER
@@ -449,7 +487,7 @@ def test_missing_c0_fails(tmp_path, c0, message):
 def root(tmp_path_factory):
     assert shutil.which("signoff"), "signoff is not on PATH, so the chains cannot be extracted"
     folder = tmp_path_factory.mktemp("chains")
-    extract(folder, ["keel_hv_nand3_1_a100", NAND, "keel_hv_nor3_1_a100"])
+    extract(folder, ["keel_hv_nand3_1_a100", NAND, "keel_hv_nor3_1_a100", "keel_hv_chain3n_a070"])
     return folder
 
 
@@ -496,6 +534,18 @@ def test_region1_run_of_the_nor3(root):
     assert figures["transition_ns"] > figures["delay_ns"] > 0
     waveform = chains.region1_waveform(root / "runs" / job.name, wiring, tt["vdd"], job.name)
     assert chains.plateau(*waveform, tt["vdd"], 0.65, start=chains.ramp_end_s()) is not None
+
+
+def test_smallest_load_keeps_the_step_rule(root):
+    # The shortest edge of the sweep, 14 steps when run: the bare 3-high NMOS chain at alpha 0.7 and tt,
+    # at the lowest r on its C_0 of 2.56 fF.
+    tt = corner()
+    cell = "keel_hv_chain3n_a070"
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    wiring = chains.wiring(netlist.read_text(), cell)
+    job = Job(f"tt/{cell}/lowest", chains.region1_deck(wiring, netlist, tt, chains.R_LOW * 2.56), "region1")
+    figures = chains.parse_region1(execute(job, root / "runs" / job.name), job.name, "nmos", tt["vdd"])
+    assert figures["transition_ns"] >= deck.LEAST_STEPS * deck.first_step_ns(chains.SLEW_NS)
 
 
 @pytest.mark.parametrize("cell", ["keel_hv_nand3_1_a100", "keel_hv_nor3_1_a100"])

@@ -94,15 +94,27 @@ def step_charge(root, gate):
 
 def test_short_circuit_energy_matches_supply_energy_less_cv2(gate, step_charge):
     """On the output fall the probe's output rises. Its supply energy over the window is C Vdd^2 for the node and
-    the PMOS's gate coupling plus Vdd times the through current, and the stepped run gives the first part alone."""
+    the PMOS's gate coupling plus Vdd times the through current, and the stepped run gives the first part alone.
+    The stepped short-circuit energy is the bench figure that this checks."""
     vdd = corner()["vdd"]
     point = gate[SLOW]
     second = vdd * (point["supply"] - step_charge) * 1e15
 
     # 5 %: the charges on every capacitance depend only on the settled states at the window's ends, so only the
     # stepped run's own through current and the integration error are left; a factor of 2 either way fails
-    assert point["short_circuit_fj"] == pytest.approx(second, rel=0.05), (
-        f"bench {point['short_circuit_fj']:.3f} fJ, supply energy less C V^2 {second:.3f} fJ")
+    assert point["short_circuit_stepped_fj"] == pytest.approx(second, rel=0.05), (
+        f"bench {point['short_circuit_stepped_fj']:.3f} fJ, supply energy less C V^2 {second:.3f} fJ")
+
+
+def test_short_circuit_energy_against_the_stepped_figure(gate):
+    """The through current leaves by the NMOS source and arrives by the PMOS source, so the smaller of the two
+    leads, each clipped at zero in that direction, holds it alone. The stepped figure takes the whole charge
+    through the turning-off device's lead less that device's own terminal charge from a stepped run. Both count
+    the same current, so they agree to within the stepped run's own through current and the integration error."""
+    point = gate[SLOW]
+    assert point["short_circuit_fj"] == pytest.approx(point["short_circuit_stepped_fj"], rel=0.05), (
+        f"through-current figure {point['short_circuit_fj']:.3f} fJ, stepped figure "
+        f"{point['short_circuit_stepped_fj']:.3f} fJ")
 
 
 # DELAY OF THE CHAIN'S EDGE

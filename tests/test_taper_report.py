@@ -62,8 +62,9 @@ def test_report_holds_each_table(tmp_path):
         assert f".. list-table:: The paper's Table {number}," in text
     assert ".. list-table:: Ours beside Table I, chain edge delay" in text
     assert ".. list-table:: Ours beside Table II, short-circuit energy" in text
+    assert "     - short-circuit energy, worst (fJ)\n     - stepped short-circuit energy, worst (fJ)\n" in text
     assert str(tmp_path) not in text
-    assert len([path for path in written if path.suffix == ".png"]) == 2 * 6
+    assert len([path for path in written if path.suffix == ".png"]) == 2 * 7
     assert all(path.stat().st_size > 0 for path in written)
 
 
@@ -130,7 +131,8 @@ def test_equal_delays_go_to_the_first_pin():
         assert report.spread(order) == (pytest.approx(0.1), "B")
 
 
-@pytest.mark.parametrize("field", ["delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj"])
+@pytest.mark.parametrize("field", ["delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj",
+                                   "short_circuit_stepped_fj"])
 def test_worst_is_the_largest(field):
     low, high = row("A", 0.2, **{field: 1.5}), row("B", 0.2, **{field: 2.5})
     assert report.worst([low, high], field) == (2.5, "B")
@@ -176,14 +178,16 @@ def test_missing_top_field(tmp_path, figures, key):
 
 
 @pytest.mark.parametrize("key", ["stack", "cell", "alpha", "corner", "slew_ns", "pin", "chain_edge", "delay_chain_ns",
-                                 "delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj"])
+                                 "delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj",
+                                 "short_circuit_stepped_fj"])
 def test_missing_row_field(tmp_path, figures, key):
     del figures["rows"][5][key]
     refused(saved(tmp_path, figures), f"rows[5].{key}: missing")
 
 
 @pytest.mark.parametrize("key, value", [("delay_chain_ns", "fast"), ("short_circuit_fj", None), ("alpha", True),
-                                        ("fall_time_ns", [0.3]), ("pin", 1), ("corner", "")])
+                                        ("fall_time_ns", [0.3]), ("pin", 1), ("corner", ""),
+                                        ("short_circuit_stepped_fj", "-1.2")])
 def test_garbled_row_field(tmp_path, figures, key, value):
     figures["rows"][7][key] = value
     refused(saved(tmp_path, figures), f"rows[7].{key}:")
@@ -230,9 +234,16 @@ def test_alpha_just_past_one(tmp_path, figures):
     refused(saved(tmp_path, figures), "alphas[3]", "over 1")
 
 
-def test_negative_energy_is_read(tmp_path, figures):
-    figures["rows"][2]["short_circuit_fj"] = -0.01
-    assert report.read(saved(tmp_path, figures))["rows"][2]["short_circuit_fj"] == -0.01
+def test_energy_just_past_zero(tmp_path, figures):
+    figures["rows"][2]["short_circuit_fj"] = 0
+    assert report.read(saved(tmp_path, figures))["rows"][2]["short_circuit_fj"] == 0.0
+    figures["rows"][2]["short_circuit_fj"] = -1e-6
+    refused(saved(tmp_path, figures), "rows[2].short_circuit_fj", "-1e-06 is negative")
+
+
+def test_negative_stepped_energy_is_read(tmp_path, figures):
+    figures["rows"][2]["short_circuit_stepped_fj"] = -0.01
+    assert report.read(saved(tmp_path, figures))["rows"][2]["short_circuit_stepped_fj"] == -0.01
 
 
 def test_bad_digest(tmp_path, figures):

@@ -40,31 +40,17 @@ def test_zero_reference_spread_is_scaled_by_the_delay():
     assert found[0.9][("tt", 0.02)] == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("delays, chosen", [({1.0: 0.2, 0.9: 0.21, 0.8: 0.24}, 0.9),
-                                            ({1.0: 0.2, 0.9: 0.24, 0.8: 0.21}, 0.8)])
-def test_pick_in_both_orders(delays, chosen):
-    assert score.pick(score.scores(figures(delays))["nand3"])[0] == chosen
-
-
 def test_worst_point_decides():
     alphas = {1.0: {("tt", 0.02): 1.0, ("ss", 0.3): 1.0},
               0.9: {("tt", 0.02): 0.9, ("ss", 0.3): 1.10},
               0.8: {("tt", 0.02): 1.05, ("ss", 0.3): 1.06}}
-    assert score.pick(alphas) == (0.8, 1.06)
     assert score.worst(alphas[0.9]) == (1.10, ("ss", 0.3))
+    assert score.worst_scores(alphas) == {1.0: 1.0, 0.9: 1.10, 0.8: 1.06}
 
 
-@pytest.mark.parametrize("first, second, chosen", [(1.0000, 1.0001, 0.9), (1.0001, 1.0000, 0.8),
-                                                   (1.0, 1.0, 0.9)])
-def test_worst_score_just_past_another(first, second, chosen):
-    alphas = {1.0: {("tt", 0.02): 0.9}, 0.9: {("tt", 0.02): first}, 0.8: {("tt", 0.02): second}}
-    assert score.pick(alphas)[0] == chosen
-
-
-def test_untapered_best_still_picks_a_tapered_alpha():
-    alphas = score.scores(figures({1.0: 0.2, 0.9: 0.22, 0.85: 0.23}))["nand3"]
-    assert score.best_overall(alphas) == 1.0
-    assert score.pick(alphas)[0] == 0.9
+@pytest.mark.parametrize("first, second, point", [(1.0000, 1.0001, ("ss", 0.3)), (1.0001, 1.0000, ("tt", 0.02))])
+def test_worst_point_in_both_orders(first, second, point):
+    assert score.worst({("tt", 0.02): first, ("ss", 0.3): second})[1] == point
 
 
 def test_missing_or_zero_reference_fails():
@@ -75,40 +61,115 @@ def test_missing_or_zero_reference_fails():
         row["short_circuit_fj"] = 0.0
     with pytest.raises(ValueError, match="alpha = 1 short_circuit is 0.0"):
         score.scores(data)
-    with pytest.raises(ValueError, match="no tapered alpha"):
-        score.pick({1.0: {("tt", 0.02): 1.0}})
+    with pytest.raises(ValueError, match="no alpha = 1 reference"):
+        score.limit_of({0.9: {("tt", 0.02): 1.0}})
 
 
-# REFINEMENT
-def test_refinement_adds_the_midpoints():
-    assert score.refine("keel_hv_nand3_1", "nmos", [1.0, 0.9, 0.85, 0.8, 0.7], 0.85) == ([0.875, 0.825], [])
+# DRAWN LAYOUTS
+NAND3 = stack.chain("keel_hv_nand3_1", "nmos")
+NOR3 = stack.chain("keel_hv_nor3_1", "pmos")
 
 
-def test_refinement_next_to_the_reference():
-    added, reasons = score.refine("keel_hv_nand3_1", "nmos", [1.0, 0.9, 0.85, 0.8, 0.7], 0.9)
-    assert added == [0.95, 0.875] and reasons == []
-    added, reasons = score.refine("keel_hv_nand3_1", "nmos", [1.0, 0.7], 0.7)
-    assert added == [0.85] and reasons == ["no measured alpha below 0.7"]
+@pytest.mark.parametrize("chain", [NAND3, NOR3], ids=["nand3", "nor3"])
+def test_layouts_are_distinct_and_named_by_the_first_pass(chain):
+    order = score.layouts(chain)
+    drawn = [tuple(score.widths(chain, alpha)) for alpha in order]
+    assert order[0] == 1.0 and len(set(drawn)) == len(drawn)
+    assert all(later < earlier for earlier, later in zip(order, order[1:]))
+    assert all(alpha in order for alpha in (0.9, 0.85, 0.8, 0.7))
+    assert order[-1] >= stack.alpha_min(chain.w0, chain.height)
+    # alpha = 0.9996 draws the untapered nand3 on the 5 nm grid, so the first tapered layout is 0.998
+    if chain is NAND3:
+        assert order[1] == 0.998 and score.widths(chain, 0.9996) == [1.2, 1.2, 1.2]
 
 
-def test_refinement_that_rounds_to_drawn_widths_is_refused():
-    # 0.9996 and 1 both draw 1.2, 1.2, 1.2 on the 5 nm grid
-    added, reasons = score.refine("keel_hv_nand3_1", "nmos", [1.0, 0.9992], 0.9992)
-    assert added == [] and reasons == ["0.9996 rounds to the widths of an alpha already drawn",
-                                       "no measured alpha below 0.9992"]
+# SEARCH
+def rising(threshold):
+    """A worst score that rises as alpha falls and crosses 1.05 at the given alpha."""
+    return lambda alpha: 1.0 + 0.05 * (1 - alpha) / (1 - threshold)
 
 
-def test_refinement_under_alpha_min_is_refused():
-    # alpha_min of the four-high NMOS chain is 0.6006, and the midpoint below the best is 0.6005
-    assert stack.alpha_min(1.2, 4) == pytest.approx(0.6006, abs=1e-4)
-    added, reasons = score.refine("keel_hv_nand4_1", "nmos", [1.0, 0.6012, 0.5998], 0.6012)
-    assert added == [0.8006]
-    assert reasons == [f"0.6005 is under alpha_min {stack.alpha_min(1.2, 4):.4f}"]
+def exact(order, worst_of, limit):
+    return min(alpha for alpha in order if worst_of(alpha) <= limit)
+
+
+@pytest.mark.parametrize("chain, threshold", [(NAND3, 0.9437), (NOR3, 0.9437), (NOR3, 0.9007), (NAND3, 0.7123)],
+                         ids=["nand3", "nor3", "nor3-near-0.9", "nand3-low"])
+def test_search_ends_on_the_smallest_alpha_within_the_budget(chain, threshold):
+    order, worst_of = score.layouts(chain), rising(threshold)
+    first = {alpha: worst_of(alpha) for alpha in (1.0, 0.9, 0.85, 0.8, 0.7)}
+    found = score.search(order, worst_of, 1.05, measured=first)
+    chosen = score.choose(order, found, 1.05)
+    assert chosen["alpha"] == exact(order, worst_of, 1.05) and chosen["within"] and chosen["settled"]
+    assert score.next_alpha(order, found, 1.05) is None
+
+
+def test_answer_does_not_depend_on_the_first_pass():
+    order, worst_of = score.layouts(NAND3), rising(0.9437)
+    coarse = score.search(order, worst_of, 1.05, steps=20, measured={1.0: 1.0})
+    fine = score.search(order, worst_of, 1.05, measured={alpha: worst_of(alpha) for alpha in (1.0, 0.9, 0.85)})
+    assert score.choose(order, coarse, 1.05)["alpha"] == score.choose(order, fine, 1.05)["alpha"]
+
+
+@pytest.mark.parametrize("nudge, within", [(0.0, True), (1e-9, False)])
+def test_worst_score_just_past_the_limit(nudge, within):
+    order = score.layouts(NAND3)
+    measured = {1.0: 1.0, order[1]: 1.05 + nudge, order[2]: 1.2}
+    assert score.choose(order, measured, score.limit_of({1.0: {("tt", 0.02): 1.0}}))["within"] is within
+
+
+def test_every_tapered_alpha_past_the_limit_takes_the_least_tapered_layout():
+    order = score.layouts(NAND3)
+    worst_of = lambda alpha: 1.0 if alpha == 1.0 else 1.2
+    found = score.search(order, worst_of, 1.05, measured={1.0: 1.0, 0.9: 1.2})
+    chosen = score.choose(order, found, 1.05)
+    assert chosen["alpha"] == order[1] and not chosen["within"] and chosen["settled"]
+
+
+def test_every_alpha_within_takes_alpha_min():
+    order = score.layouts(NAND3)
+    found = score.search(order, lambda alpha: 1.0, 1.05, measured={1.0: 1.0, 0.7: 1.0})
+    chosen = score.choose(order, found, 1.05)
+    assert chosen["alpha"] == order[-1] and chosen["below"] is None
+
+
+@pytest.mark.parametrize("scores_by_alpha, broken", [
+    ({1.0: 1.0, 0.9: 1.06, 0.85: 1.04, 0.8: 1.2}, [(0.9, 0.85)]),
+    ({1.0: 1.0, 0.9: 1.04, 0.85: 1.06, 0.8: 1.2}, []),
+])
+def test_inversions_in_both_orders(scores_by_alpha, broken):
+    assert score.inversions(scores_by_alpha, 1.05) == broken
+    # the bracket ends at the first alpha past the limit, whatever lies below it
+    high, low = score.bracket(score.layouts(NAND3), scores_by_alpha, 1.05)
+    assert score.layouts(NAND3)[low] == (0.9 if broken else 0.85)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ({0.9: 1.0}, "no alpha = 1 figures"),
+    ({1.0: 1.0, 0.9996: 1.0}, "names no drawn layout"),
+    ({1.0: 1.0, 0.9: 1.2}, "was not measured"),
+])
+def test_bad_search_input_fails(measured, message):
+    with pytest.raises(ValueError, match=message):
+        score.choose(score.layouts(NAND3), measured, 1.05)
+
+
+@pytest.mark.parametrize("budget", [-0.01, 1.0, True, "0.05"])
+def test_bad_budget_fails(budget):
+    with pytest.raises(ValueError, match="is not a share"):
+        score.limit_of({1.0: {("tt", 0.02): 1.0}}, budget)
+
+
+def test_next_round_from_figures():
+    data = figures({1.0: 0.2, 0.9: 0.24})
+    wanted = score.next_round(data)
+    order = score.layouts(NAND3)
+    assert wanted == {"nand3": order[order.index(0.9) // 2]}
 
 
 # ALPHA FILE
 def test_alpha_file_names_each_chain(tmp_path):
-    text = score.alpha_file(figures({1.0: 0.2, 0.9: 0.21, 0.8: 0.24}))
+    text = score.alpha_file(figures({1.0: 0.2, 0.9: 0.2005, 0.85: 0.24}))
     assert text.startswith("# Generated by keel/taper (make study)")
     path = tmp_path / "alpha.toml"
     path.write_text(text)
@@ -134,3 +195,27 @@ def test_missing_alpha_file_and_chain_fail(tmp_path):
         stack.picks(tmp_path / "alpha.toml")
     with pytest.raises(ValueError, match="no alpha for keel_hv_nor3_1.pmos"):
         stack.picked({("keel_hv_nand3_1", "nmos"): 0.9}, "keel_hv_nor3_1", "pmos")
+
+
+# REPORT
+def test_section_states_the_pick_and_the_context_budgets():
+    # worst scores 0.80952 at alpha = 1 and 0.84087 at 0.9, which is 3.87 % above: within 5 % and 8 %, past 3 %
+    text = "\n".join(score.section(figures({1.0: 0.2, 0.9: 0.21458}), (1.0, 0.9)))
+    assert "The pick for nand3 is alpha = 0.90" in text
+    # 3 % puts the limit at 0.83381, so the line from (1, 0.80952) to (0.9, 0.84087) meets it at 0.9225
+    assert ("A 3 % budget would give about alpha = 0.923, by linear interpolation of the worst score between the "
+            "measured alphas 1.00 (within it) and 0.90 (outside it).") in text
+    assert "With a 8 % budget every measured alpha lies within it." in text
+    assert "Every measured alpha lies within the budget." in text
+
+
+@pytest.mark.parametrize("upper, lower, expected", [(1.0, 0.9, 0.95), (0.9, 1.0, 0.95)])
+def test_interpolation_in_both_orders(upper, lower, expected):
+    worst_by_alpha = {1.0: 1.0, 0.9: 1.1} if upper == 1.0 else {0.9: 1.0, 1.0: 1.1}
+    assert score.interpolated(upper, lower, worst_by_alpha, 1.05) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("limit", [0.99, 1.1])
+def test_interpolation_outside_the_bracket_fails(limit):
+    with pytest.raises(ValueError, match="do not bracket the limit"):
+        score.interpolated(1.0, 0.9, {1.0: 1.0, 0.9: 1.1}, limit)

@@ -17,8 +17,7 @@ BOUNDS = [
     ("Act.c", {"step_past_wider": 0.225, "stack_gap": 0.295}, {"step_past_wider": 0.23, "stack_gap": 0.30}),
     ("Gat.d", {"step_short_of_narrower": 0.065, "stack_gap": 0.295},
      {"step_short_of_narrower": 0.07, "stack_gap": 0.30}),
-    ("narrowest device", {"narrowest_device": 0.255}, {"narrowest_device": 0.26}),
-    ("narrowest device", {"cont": 0.165}, {"cont": 0.16, "narrowest_device": 0.26}),
+    ("Cnt.c.digibnd", {"cont_in_activ": 0.045}, {"cont_in_activ": 0.05}),
     ("LU.a", {"tap_pitch": 39.525}, {"tap_pitch": 39.52}),
     ("out of order", {"pmos_top": 5.46}, {"pmos_top": 5.455}),
     ("out of order", {"nmos_bottom": 0.0}, {"nmos_bottom": 0.005}),
@@ -82,3 +81,17 @@ def test_sites():
 def test_band_widths():
     assert TEMPLATE.max_nmos_width == 1.2
     assert TEMPLATE.max_pmos_width == 2.7
+
+
+# NARROWEST DEVICE
+# alpha_min reads the same width that the layout's contact rows need.
+@pytest.mark.parametrize("span, rows", [(0.30, 1), (0.295, 0), (0.64, 2), (0.635, 1)])
+def test_narrowest_device_is_the_least_contacted_activ(span, rows):
+    from keel.cells.draw import cut_rows
+
+    assert TEMPLATE.narrowest_device == 0.30
+    if rows:
+        assert len(cut_rows(1.0, round(1.0 + span, 3))) == rows
+    else:
+        with pytest.raises(ValueError, match="holds no contact"):
+            cut_rows(1.0, round(1.0 + span, 3))

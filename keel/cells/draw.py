@@ -103,10 +103,10 @@ class Contact:
 
 def cut_rows(y0, y1):
     """Bottoms of the contact cuts that fit in Activ from y0 to y1, centred on the 5 nm grid."""
+    if y1 - y0 < T.narrowest_device - 1e-9:
+        raise ValueError(f"Activ from {y0} to {y1} holds no contact")
     room = y1 - y0 - 2 * T.cont_in_activ
     count = math.floor((room + T.cont_space) / (T.cont + T.cont_space) + 1e-9)
-    if count < 1:
-        raise ValueError(f"Activ from {y0} to {y1} holds no contact")
     span = count * T.cont + (count - 1) * T.cont_space
     first = snap(math.floor((y0 + (y1 - y0 - span) / 2) / 0.005 + 1e-9) * 0.005)
     return [snap(first + k * (T.cont + T.cont_space)) for k in range(count)]

@@ -134,28 +134,15 @@ def measure(root, groups, corner_list, slews, workers):
             "load": bench.LOAD, "rows": rows, "areas": areas}, len(jobs), wall, cpu
 
 
-def refine_all(figures):
-    """The second pass's variants by stack, and each stack's added alphas with the reasons for those left out."""
-    found = score.scores(figures)
-    groups, refinements = {}, {}
-    for name, cell in STACKS.items():
-        best, _ = score.pick(found[name])
-        kind = stack.chains(cell)[0].kind
-        added, reasons = score.refine(cell, kind, list(found[name]), best)
-        refinements[name] = (added, reasons)
-        if added:
-            groups[name] = [stack.variant(cell, alpha) for alpha in added]
-    return groups, refinements
-
-
 def merge(first, second):
     return {**first, "rows": first["rows"] + second["rows"], "areas": {**first["areas"], **second["areas"]},
             "alphas": sorted(set(first["alphas"]) | set(second["alphas"]), reverse=True)}
 
 
 def bare_chains(root, figures, corner_list, workers, folder):
-    """C_0, the load categories, the plateau and the second extraction of every stack's bare chain, at every
-    alpha of the gate study. Returns the C_0 rows, the chain study's result, the kpex rows and the misses."""
+    """C_0, the output capacitance, the load categories, the plateau and the second extraction of every
+    stack's bare chain, at every alpha of the gate study. Returns the C_0 rows, the chain study's result
+    with its loads also on the paper's scale, the kpex rows and the misses."""
     groups = {}
     for name, cell in STACKS.items():
         chain = stack.chains(cell)[0]
@@ -163,8 +150,8 @@ def bare_chains(root, figures, corner_list, workers, folder):
         groups[name] = [stack.bare(chain.kind, chain.height, alpha) for alpha in alphas]
     extract(root, [name for names in groups.values() for name in names])
 
-    # C_0
-    rows, misses, loads = [], [], {}
+    # C_0 AND OUTPUT CAPACITANCE
+    rows, misses, loads, outputs, junctions = [], [], {}, {}, {}
     for name, names in groups.items():
         untapered = names[0]
         chain = stack.chains(untapered)[0]
@@ -172,6 +159,7 @@ def bare_chains(root, figures, corner_list, workers, folder):
         for corner in corner_list:
             on = c0.measure(netlist, untapered, chain, corner, folder / "c0", gates_on=True)
             off = c0.measure(netlist, untapered, chain, corner, folder / "c0", gates_on=False)
+            output = c0.measure_output(netlist, untapered, chain, corner, folder / "c0")
             expected = c0.hand(chain, corner).c0
             try:
                 c0.check(on, expected)
@@ -180,11 +168,14 @@ def bare_chains(root, figures, corner_list, workers, folder):
                 within = False
                 misses.append(f"{untapered} at {corner['name']}: {error}")
             rows.append({"stack": name, "corner": corner["name"], "c0_on_ff": on, "c0_off_ff": off,
-                         "eq3_ff": expected, "within": within})
+                         "eq3_ff": expected, "within": within, "output_ff": output})
             loads[(name, corner["name"])] = on
+            outputs[(name, corner["name"])] = output
+            junctions[(name, corner["name"])] = expected
 
     # CATEGORIES AND PLATEAU
     result = chains.study(root, groups, corner_list, loads, workers, folder=folder / "chains")
+    result = chains.paper_scale(result, loads, outputs, junctions)
     misses += result["misses"]
 
     # SECOND EXTRACTION
@@ -211,22 +202,29 @@ def main(argv=None):
     print(f"taper: first pass, {count} ngspice jobs on {options.workers} workers, wall {wall:.1f} s, "
           f"ngspice CPU {cpu:.1f} s")
 
-    # REFINEMENT
-    added, refinements = refine_all(figures)
-    for name, (alphas, reasons) in refinements.items():
-        print(f"taper: {name} adds {', '.join(f'{alpha:g}' for alpha in alphas) or 'no alpha'}"
-              + (f"; {'; '.join(reasons)}" if reasons else ""))
-    if added:
+    # SEARCH
+    # Each step measures the next alpha of every stack whose bracket is still open.
+    every = {name: list(names) for name, names in groups.items()}
+    for step in range(1, score.STEPS + 1):
+        wanted = score.next_round(figures)
+        if not wanted:
+            break
+        added = {name: [stack.variant(STACKS[name], alpha)] for name, alpha in wanted.items()}
         extract(ROOT, [name for names in added.values() for name in names])
         second, count, wall, cpu = measure(ROOT, added, corner_list, SLEWS_NS, options.workers)
-        print(f"taper: refinement pass, {count} ngspice jobs, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
         figures = merge(figures, second)
-        every = {name: groups[name] + added.get(name, []) for name in groups}
-        figures["digest"] = digest(ROOT, every, corner_list, SLEWS_NS)
-    print("taper: stops after one refinement pass")
+        for name, names in added.items():
+            every[name] += names
+        print(f"taper: search step {step}, " + ", ".join(f"{name} {alpha:g}" for name, alpha in wanted.items())
+              + f", {count} ngspice jobs, wall {wall:.1f} s, ngspice CPU {cpu:.1f} s")
+    figures["digest"] = digest(ROOT, every, corner_list, SLEWS_NS)
+    chosen = score.picks(figures)
 
     # BARE CHAINS
-    c0_rows, result, kpex_rows, misses = bare_chains(ROOT, figures, corner_list, options.workers, folder)
+    # The bare chains take the first pass's alphas and each pick, not every step of the search.
+    kept = {(name, alpha) for name in STACKS for alpha in ALPHAS} | {(name, chosen[name]["alpha"]) for name in STACKS}
+    bare_figures = {**figures, "rows": [row for row in figures["rows"] if (row["stack"], row["alpha"]) in kept]}
+    c0_rows, result, kpex_rows, misses = bare_chains(ROOT, bare_figures, corner_list, options.workers, folder)
     print(f"taper: bare chains, {result['jobs']} ngspice jobs, wall {result['wall_seconds']:.1f} s, "
           f"ngspice CPU {result['cpu_seconds']:.1f} s")
     for miss in misses:
@@ -238,14 +236,14 @@ def main(argv=None):
 
     # REPORT AND PICK
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    report.write(figures, folder, extra=score.section(figures, refinements)
-                 + chain_report.section(c0_rows, result, kpex_rows, misses))
+    report.write(figures, folder, extra=score.section(figures, ALPHAS)
+                 + chain_report.section(c0_rows, result, kpex_rows, misses), listed=kept)
     plots.chain_edges(figures, folder / "runs", folder)
     plots.categories(result, folder / "chains", folder)
     (folder / "alpha.toml").write_text(score.alpha_file(figures))
     for name, cell in STACKS.items():
-        chosen, worst = score.pick(score.scores(figures)[name])
-        print(f"taper: {cell} takes alpha {chosen:g}, worst score {worst:.4f}")
+        print(f"taper: {cell} takes alpha {chosen[name]['alpha']:g}, worst score {chosen[name]['worst']:.4f}, "
+              f"{'within' if chosen[name]['within'] else 'past'} the limit {chosen[name]['limit']:.4f}")
     print("taper: build/taper/taper_results.rst and build/taper/alpha.toml written")
     return 0
 

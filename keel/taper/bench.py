@@ -6,8 +6,8 @@ from keel.characterise.run import JobError, records
 
 # RATED LOAD
 # Four keel_hv_inv_1 inputs and the wire on Y, each load inverter driving its own wire. The first
-# load inverter is a copy whose device sources come out as ports, so the current through the
-# device that turns off can be read.
+# load inverter is a copy whose device sources come out as ports, so that both source currents
+# can be read.
 LOADS = 4
 WIRE_F = 5e-15
 # Bound on the rated load, for the settling window only (keel_hv_inv_1 takes about 5.3 fF at tt)
@@ -22,7 +22,7 @@ EDGE_HIGH = 0.9
 CHAIN_EDGE = {"nmos": "fall", "pmos": "rise"}
 # Input and output of the last run, written into the job's folder for the plots
 WAVEFORM = "output.txt"
-FIGURES = ("delay_chain_ns", "delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj")
+FIGURES = ("delay_chain_ns", "delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj", "lead_fj")
 TIMES = ("transition_chain_ns", "fall_time_ns")
 # The output must end each window within this share of the swing from its rail.
 SETTLED = 0.01
@@ -75,7 +75,7 @@ def side_levels(circuit, pin):
 def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, pin, slew):
     """One input position of a study variant: the input rises, then falls, into the rated load.
 
-    Prints 'keel', the time step, the five figures of FIGURES in SI units (energy in J) and the output
+    Prints 'keel', the time step, the six figures of FIGURES in SI units (energy in J) and the output
     at the end of the rising and of the falling input's window."""
     vdd = corner["vdd"]
     ramp = slew * deck.RAMP_PER_SLEW
@@ -114,12 +114,20 @@ def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, p
               f"meas tran d_r trig v({deck.node(pin)}) val={middle:g} fall=1 targ v(n_Y) val={middle:g} rise=1",
               f"meas tran fall_time trig v(n_Y) val={high:g} fall=1 targ v(n_Y) val={low:g} fall=1",
               f"meas tran rise_time trig v(n_Y) val={low:g} rise=1 targ v(n_Y) val={high:g} rise=1",
-              f"meas tran q_sc integ i({source}) from={deck.ps(start)} to={deck.ps(end)}",
+              f"meas tran q_lead integ i({source}) from={deck.ps(start)} to={deck.ps(end)}",
+              f"let e_lead = {vdd:g} * q_lead",
+              # Both leads count current from VDD towards VSS as positive, so the smaller of the two, each
+              # clipped at zero, is the through current alone: a device's own terminal current runs against
+              # that direction and drops out. ngspice measures vectors, not expressions, hence the lets.
+              "let lead_n = (i(VSN) + abs(i(VSN))) / 2",
+              "let lead_p = (i(VSP) + abs(i(VSP))) / 2",
+              "let smaller = (lead_n + lead_p - abs(lead_n - lead_p)) / 2",
+              f"meas tran q_sc integ smaller from={deck.ps(start)} to={deck.ps(end)}",
               f"let e_sc = {vdd:g} * q_sc",
               f"meas tran v_f find v(n_Y) at={deck.ps(t1)}",
               f"meas tran v_r find v(n_Y) at={deck.ps(t2)}",
               f'echo "keel $step $&d_{chain} $&d_{other} $&{"rise_time" if chain_rises else "fall_time"} '
-              f'$&fall_time $&e_sc $&v_f $&v_r"',
+              f'$&fall_time $&e_sc $&e_lead $&v_f $&v_r"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -128,7 +136,7 @@ def reference_deck(probe_file, corner, slew):
     """The probe inverter alone, its input stepped down and then up in 1 ps, in windows as long as the bench's.
 
     A step leaves no time for through current, so the charge through each source over its window is the
-    device's own terminal charge, which the bench's figure holds too. Prints 'keel', the charge through
+    device's own terminal charge, which the bench's lead figure holds too. Prints 'keel', the charge through
     VSN while the input falls and through VSP while it rises."""
     vdd = corner["vdd"]
     window = deck.window_ns(slew, WINDOW_LOAD_PF)
@@ -159,15 +167,19 @@ def parse_reference(text, job_name):
 
 
 def through(figures, chain_edge, reference, vdd):
-    """The figures with the short-circuit energy less the device's own terminal charge, in fJ."""
-    return {**figures, "short_circuit_fj": figures["short_circuit_fj"] - vdd * reference[chain_edge] * 1e15}
+    """The figures with lead_fj replaced by the stepped short-circuit energy, short_circuit_stepped_fj: the
+    lead's energy less VDD times the device's own terminal charge from the stepped run, in fJ."""
+    found = dict(figures)
+    found["short_circuit_stepped_fj"] = found.pop("lead_fj") - vdd * reference[chain_edge] * 1e15
+    return found
 
 
 def parse(text, job_name, vdd):
-    """The five figures of one input position, delays and times in ns and energy in fJ.
+    """The figures of FIGURES for one input position, delays and times in ns and energies in fJ.
 
-    The energy is VDD times the whole charge through the source, before through() takes the device's own
-    terminal charge off."""
+    short_circuit_fj is VDD times the integral of the smaller of the probe's two source currents in the
+    direction from VDD to VSS, each clipped at zero, so it cannot be negative. lead_fj is VDD times the whole charge through the source of the device that turns
+    off, before through() takes that device's own terminal charge off."""
     found = records(text, job_name, 3 + len(FIGURES))
     if len(found) != 1:
         raise JobError(f"{job_name}: {len(found)} result lines, expected one")
@@ -183,7 +195,11 @@ def parse(text, job_name, vdd):
         if figures[name] < deck.LEAST_STEPS * step:
             raise JobError(f"{job_name}: {name} {figures[name] * 1e12:.3f} ps spans fewer than "
                            f"{deck.LEAST_STEPS} steps of {step * 1e12:.4f} ps")
+    # A negative minimum of two clipped currents means the deck integrates something else.
+    if figures["short_circuit_fj"] < 0:
+        raise JobError(f"{job_name}: short_circuit_fj is {figures['short_circuit_fj'] * 1e15:g} fJ, negative")
     for name in FIGURES[:4]:
         figures[name] *= 1e9
-    figures["short_circuit_fj"] *= 1e15
+    for name in FIGURES[4:]:
+        figures[name] *= 1e15
     return figures

@@ -1,3 +1,4 @@
+from keel.taper import chains
 from keel.taper.report import alpha_text, fixed, heading, list_table
 
 # The paper's C_L/C_0 of its category examples (Figs. 12 to 14), for context only
@@ -36,27 +37,44 @@ def section(c0_rows, result, kpex_rows, misses):
                          "ratio", "within 1.25"], body)
 
     # CATEGORIES
+    shares = [100 * chains.R_LOW * row["c0_on_ff"] / row["output_ff"] for row in c0_rows]
+    examples = ", ".join(f"{ratio:g} (category {number})" for number, ratio in PAPER_RATIOS.items())
     lines += heading("Load categories", "~")
     lines += [
-        "All gates step together with a 20 ps edge, and C_L = r C_0 on the output. At each r a stack is in category 1 "
-        "where some tapered alpha has a shorter 50 % delay than alpha = 1, in category 2 where none has but some "
-        "tapered alpha gives a shorter transition of the chain's edge, and in category 3 where both are worse for "
-        "every tapered alpha. Ten r from 0.5 to 20, spaced by ratio, are run first, and four bisection steps in "
-        "log r find each boundary. The paper's examples sit at C_L/C_0 = "
-        + ", ".join(f"{ratio:g} (category {number})" for number, ratio in PAPER_RATIOS.items())
-        + ", with its own C_0 and process, for context only.",
+        "All gates step together with a 20 ps edge, and C_L = r C_0 on the output, with C_0 the Region 1 figure "
+        "above. At each r a stack is in category 1 where some tapered alpha has a shorter 50 % delay than alpha = 1, "
+        "in category 2 where none has but some tapered alpha gives a shorter transition of the chain's edge, and in "
+        f"category 3 where both are worse for every tapered alpha. The sweep runs {chains.POINTS} loads from "
+        f"r = {chains.R_LOW:g} to {chains.R_HIGH:g}, spaced by ratio, and then {chains.STEPS} bisection steps in log r "
+        "find each boundary.",
+        "",
+        "Our C_L leaves out the output node's own capacitance C_out, while the paper's C_L holds the drain of the top "
+        "device and its C_0 is equation (3). Each load is therefore also given on the paper's scale, "
+        "(C_L + C_out) / C_0 of equation (3). C_out is the charge over swing of the untapered chain's output with the "
+        "gates off and the inner nodes at the near rail, swung from the far rail to the near rail and back, so it "
+        "holds the top device's drain junction and gate overlap and the output's wiring. At the lowest r the load is "
+        f"{fixed(min(shares), 2)} % to {fixed(max(shares), 2)} % of C_out, so a lower r would hardly move the total "
+        f"load. The paper's examples sit at C_L/C_0 = {examples}, with its own process, for context only.",
         "",
     ]
+    body = [[row["stack"], row["corner"], fixed(row["c0_on_ff"]), fixed(row["output_ff"]), fixed(row["eq3_ff"]),
+             f"{fixed(chains.paper_ratio(chains.R_LOW * row['c0_on_ff'], row['output_ff'], row['eq3_ff']), 3)} to "
+             f"{fixed(chains.paper_ratio(chains.R_HIGH * row['c0_on_ff'], row['output_ff'], row['eq3_ff']), 3)}"]
+            for row in c0_rows]
+    lines += list_table("Output capacitance and the paper's scale",
+                        ["stack", "corner", "C_0 (fF)", "C_out (fF)", "equation (3) (fF)", "paper scale of the sweep"],
+                        body)
     grouped = {}
     for row in result["categories"]:
         grouped.setdefault((row["stack"], row["corner"]), []).append(row)
     for (stack, corner), rows in sorted(grouped.items()):
-        body = [[fixed(row["r"], 3), fixed(row["load_ff"], 3), str(row["category"])] for row in rows]
-        lines += list_table(f"{stack} at {corner}", ["r", "C_L (fF)", "category"], body)
+        body = [[fixed(row["r"], 3), fixed(row["load_ff"], 3), fixed(row["paper"], 3), str(row["category"])]
+                for row in rows]
+        lines += list_table(f"{stack} at {corner}", ["r", "C_L (fF)", "paper scale", "category"], body)
     body = [[row["stack"], row["corner"], f"{row['from']} to {row['to']}", fixed(row["r_low"], 3),
-             fixed(row["r_high"], 3), fixed(row["r"], 3)] for row in result["boundaries"]]
-    lines += list_table("Boundaries", ["stack", "corner", "categories", "r below", "r above", "boundary r"],
-                        body or [["none", "", "", "", "", ""]])
+             fixed(row["r_high"], 3), fixed(row["r"], 3), fixed(row["paper"], 3)] for row in result["boundaries"]]
+    lines += list_table("Boundaries", ["stack", "corner", "categories", "r below", "r above", "boundary r",
+                                       "paper scale"], body or [["none", "", "", "", "", "", ""]])
 
     # PLATEAU
     lines += heading("Plateau voltage", "~")

@@ -13,11 +13,13 @@ from keel.characterise.grid import DELAY_THRESHOLD
 from keel.characterise.run import Job, JobError, records, run_jobs
 
 # LOAD SWEEP
-R_LOW = 0.5
+# At r = 0.02 the load is 5 % to 6 % of the output node's own capacitance, so a lower r hardly moves the
+# total load on the output.
+R_LOW = 0.02
 R_HIGH = 20.0
-POINTS = 10
-# Bisection steps in log r between two loads of different categories. Ten points from 0.5 to 20 are a
-# ratio of 1.51 apart, so the last bracket spans a ratio of 1.026.
+POINTS = 18
+# Bisection steps in log r between two loads of different categories. Eighteen points from 0.02 to 20 are
+# a ratio of 1.50 apart, so the last bracket spans a ratio of 1.026.
 STEPS = 4
 REFERENCE = 1.0
 
@@ -511,11 +513,11 @@ def absent(points):
 
 # STUDY
 
-def load_of(c0_ff, stack_name, corner_name):
-    """C_0 in fF from {stack: fF} or {(stack, corner): fF}."""
+def load_of(c0_ff, stack_name, corner_name, what="C_0"):
+    """A capacitance in fF from {stack: fF} or {(stack, corner): fF}."""
     value = c0_ff.get((stack_name, corner_name), c0_ff.get(stack_name))
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{stack_name} at {corner_name}: C_0 = {value!r} fF is not a positive number")
+        raise ValueError(f"{stack_name} at {corner_name}: {what} = {value!r} fF is not a positive number")
     return float(value)
 
 
@@ -656,3 +658,25 @@ def study(root, groups, corner_list, c0_ff, workers, folder=None, points=POINTS,
                            for (name, corner_name), lines in edges.items() for edge in lines],
             "plateaus": plateau_rows, "misses": misses + plateau_misses, "jobs": bench.jobs,
             "cpu_seconds": bench.cpu_seconds, "wall_seconds": time.monotonic() - start}
+
+
+# PAPER SCALE
+# The paper's C_L holds the drain of the chain's top device and its C_0 is equation (3), while our r holds
+# neither, so a load is also given as (C_L + C_out) / C_0 of equation (3).
+
+def paper_ratio(load_ff, output_ff, eq3_ff):
+    return (load_ff + output_ff) / eq3_ff
+
+
+def paper_scale(result, c0_ff, output_ff, eq3_ff):
+    """study()'s categories and boundaries with each load also on the paper's scale: 'paper' on every row,
+    and 'paper_low' and 'paper_high' on the boundaries. Each map gives fF by (stack, corner)."""
+    def ratio(row, r):
+        key = (row["stack"], row["corner"])
+        return paper_ratio(r * load_of(c0_ff, *key), load_of(output_ff, *key, what="C_out"),
+                           load_of(eq3_ff, *key, what="C_0 of equation (3)"))
+
+    categories = [{**row, "paper": ratio(row, row["r"])} for row in result["categories"]]
+    edges = [{**row, "paper_low": ratio(row, row["r_low"]), "paper_high": ratio(row, row["r_high"]),
+              "paper": ratio(row, row["r"])} for row in result["boundaries"]]
+    return {**result, "categories": categories, "boundaries": edges}

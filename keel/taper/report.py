@@ -20,7 +20,8 @@ DIGEST = re.compile(r"^[0-9a-f]{64}$")
 TOP = {"command": str, "digest": str, "alphas": list, "stacks": dict, "load": str, "rows": list, "areas": dict}
 TEXT = ("stack", "cell", "corner", "pin", "chain_edge")
 POSITIVE = ("alpha", "slew_ns", "delay_chain_ns", "delay_other_ns", "transition_chain_ns", "fall_time_ns")
-SIGNED = ("short_circuit_fj",)
+NON_NEGATIVE = ("short_circuit_fj",)
+SIGNED = ("short_circuit_stepped_fj",)
 AREAS = ("chain_activ_um2", "cell_um2")
 JSON_KINDS = {dict: "an object", list: "a list", str: "a string", bool: "a boolean", type(None): "null"}
 
@@ -31,6 +32,7 @@ PER_PIN = (
     ("transition_chain_ns", "chain edge transition, worst (ns)"),
     ("fall_time_ns", "output fall, worst (ns)"),
     ("short_circuit_fj", "short-circuit energy, worst (fJ)"),
+    ("short_circuit_stepped_fj", "stepped short-circuit energy, worst (fJ)"),
 )
 
 # PAPER'S FIGURES
@@ -53,13 +55,15 @@ def fail(source, field, problem):
     raise ValueError(f"{source}: {field}: {problem}")
 
 
-def number(source, field, value, positive=False):
+def number(source, field, value, positive=False, non_negative=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         fail(source, field, f"{value!r} is not a number")
     if not math.isfinite(value):
         fail(source, field, f"{value} is not finite")
     if positive and value <= 0:
         fail(source, field, f"{value} is not positive")
+    if non_negative and value < 0:
+        fail(source, field, f"{value} is negative")
     return float(value)
 
 
@@ -138,12 +142,13 @@ def check(data, source="figures"):
         where = f"rows[{index}]"
         if not isinstance(row, dict):
             fail(source, where, "not an object")
-        for key in TEXT + POSITIVE + SIGNED:
+        for key in TEXT + POSITIVE + NON_NEGATIVE + SIGNED:
             if key not in row:
                 fail(source, f"{where}.{key}", "missing")
         checked = {key: string(source, f"{where}.{key}", row[key]) for key in TEXT}
-        for key in POSITIVE + SIGNED:
-            checked[key] = number(source, f"{where}.{key}", row[key], positive=key in POSITIVE)
+        for key in POSITIVE + NON_NEGATIVE + SIGNED:
+            checked[key] = number(source, f"{where}.{key}", row[key], positive=key in POSITIVE,
+                                  non_negative=key in NON_NEGATIVE)
         if checked["stack"] not in data["stacks"]:
             fail(source, f"{where}.stack", f"{checked['stack']!r} is not one of stacks")
         if checked["alpha"] not in alphas:
@@ -307,6 +312,7 @@ def stack_tables(figures, table):
                 body.append([alpha_text(alpha), fixed(entry["delay_chain_ns"]), entry["pin"], fixed(entry["spread_ns"]),
                              fixed(entry["delay_other_ns"]), fixed(entry["transition_chain_ns"]),
                              fixed(entry["fall_time_ns"]), fixed(entry["short_circuit_fj"]),
+                             fixed(entry["short_circuit_stepped_fj"]),
                              fixed(entry["chain_activ_um2"], AREA_DIGITS), fixed(entry["cell_um2"], AREA_DIGITS)])
             header = ["alpha", PER_PIN[0][1], "slowest pin", "spread (ns)"] + [label for _, label in PER_PIN[1:]]
             lines += list_table(f"{stack} at {corner}, input slew {slew:g} ns",
@@ -366,8 +372,11 @@ def paper_tables(figures, table):
     return lines
 
 
-def results(figures, source, extra=()):
+def results(figures, source, extra=(), listed=None):
+    """The report's text. listed, where given, holds the (stack, alpha) pairs that the figure tables list."""
     rows = figures["rows"]
+    if listed is not None:
+        figures = {**figures, "rows": [row for row in rows if (row["stack"], row["alpha"]) in listed]}
     table = summary(figures)
     corners = sorted({row["corner"] for row in rows}, key=corner_key)
     slews = sorted({row["slew_ns"] for row in rows})
@@ -393,11 +402,21 @@ def results(figures, source, extra=()):
     lines += [
         "Delays are taken from 50 % of the input to 50 % of the output. The transition of the chain's edge runs "
         "from 90 % to 10 % on a fall and from 10 % to 90 % on a rise. The output fall is the 90 % to 10 % fall of "
-        "every variant, which for nor3 is driven by the parallel NMOS devices. The short-circuit energy is taken in "
-        "the load inverter on the chain's edge. Each figure is the worst (largest) over the input pins, and the "
-        "spread is the largest less the least delay of the chain's edge over the pins. The chain Activ area is the "
-        "drawn Activ of the series chain and the cell area its footprint.",
+        "every variant, which for nor3 is driven by the parallel NMOS devices. Each figure is the worst (largest) over "
+        "the input pins, and the spread is the largest less the least delay of the chain's edge over the pins. The "
+        "chain Activ area is the drawn Activ of the series chain and the cell area its footprint.",
         "",
+        "The short-circuit energy is taken in the first load inverter over the window of the chain's edge. It is VDD "
+        "times the integral of the smaller of that inverter's NMOS and PMOS source currents, each counted positive "
+        "from VDD towards VSS and clipped at zero, so it is the through current alone and is never negative. The "
+        "stepped short-circuit energy is kept as a second method. It is VDD times the charge through the source of "
+        "the device that turns off, less the same charge with the inverter's input stepped in 1 ps. A step leaves "
+        "no time for through current, so the difference is the through charge as long as the device's own terminal "
+        "charge is the same in both runs, which fails at light loads, where it goes negative.",
+        "",
+        *([] if listed is None else [
+            "The figure tables below list the first pass's alphas and each stack's pick. The score section lists "
+            "every alpha that the search measured, and figures.json holds all their figures.", ""]),
         "Each figure of each stack is also plotted against alpha, a line for every corner and slew, in PNG files "
         "written next to the built copy of this file (taper_nand3_delay_chain.png and so on). They are not "
         "committed. keel/taper/plots.py draws the output on the chain's edge at every alpha, input A, beside them "
@@ -440,7 +459,7 @@ def plots(figures, folder):
     return written
 
 
-def write(figures, folder, source=None, extra=()):
+def write(figures, folder, source=None, extra=(), listed=None):
     """Writes taper_results.rst and the plots into folder and returns the paths written.
 
     figures is the path of figures.json or its content. The report names its input by source, or by
@@ -453,7 +472,7 @@ def write(figures, folder, source=None, extra=()):
     else:
         source = source or shown(figures)
         figures = read(figures)
-    content = results(figures, source, extra)
+    content = results(figures, source, extra, listed)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / RESULTS
     path.write_text(content)

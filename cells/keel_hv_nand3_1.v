@@ -8,9 +8,9 @@ module keel_hv_nand3_1 (A, B, C, Y);
   assign Y = ~(A & B & C);
 
   specify
-    (A => Y) = (0.1739, 0.190612);
-    (B => Y) = (0.186397, 0.174079);
-    (C => Y) = (0.19787, 0.156246);
+    (A => Y) = (0.173661, 0.192005);
+    (B => Y) = (0.186047, 0.175025);
+    (C => Y) = (0.197528, 0.156736);
   endspecify
 endmodule
 `endcelldefine

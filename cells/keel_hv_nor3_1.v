@@ -8,9 +8,9 @@ module keel_hv_nor3_1 (A, B, C, Y);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.249855, 0.157825);
-    (B => Y) = (0.235325, 0.175799);
-    (C => Y) = (0.221501, 0.189641);
+    (A => Y) = (0.254696, 0.15614);
+    (B => Y) = (0.238885, 0.173515);
+    (C => Y) = (0.224199, 0.18734);
   endspecify
 endmodule
 `endcelldefine

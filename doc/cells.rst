@@ -38,21 +38,21 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - 18.346
      - 18.35
      - sg13g2_nand3_1, 9.072
-     - NMOS chain 1.20, 1.14, 1.085 from VSS (alpha = 0.95), PMOS 1.80 each
+     - NMOS chain 1.20, 1.13, 1.07 from VSS (alpha = 0.9437), PMOS 1.80 each
    * - keel_hv_nand4_1
      - Y = !(A & B & C & D)
      - 9
      - 23.587
      - 23.59
      - sg13g2_nand4_1, 10.8864
-     - NMOS chain 1.20, 1.14, 1.085, 1.03 from VSS (alpha = 0.95), PMOS 1.80 each
+     - NMOS chain 1.20, 1.145, 1.095, 1.05 from VSS (alpha = 0.956), PMOS 1.80 each
    * - keel_hv_nor3_1
      - Y = !(A | B | C)
      - 7
      - 18.346
      - 18.35
      - sg13g2_nor3_1, 9.072
-     - PMOS chain 2.70, 2.565, 2.435 from VDD (alpha = 0.95), NMOS 0.80 each
+     - PMOS chain 2.70, 2.485, 2.285 from VDD (alpha = 0.92), NMOS 0.80 each
    * - keel_hv_tie_1
      - HI = 1, LO = 0
      - 3
@@ -66,7 +66,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - 44.554
      - none
      - none
-     - as keel_hv_nand3_1, keel_hv_nor3_1 and keel_hv_inv_1, each chain at its own alpha (0.95 and 0.95)
+     - as keel_hv_nand3_1, keel_hv_nor3_1 and keel_hv_inv_1, each chain at its own alpha (0.9437 and 0.92)
    * - keel_hv_tap_1
      - NWell and substrate ties
      - 2
@@ -110,7 +110,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - sg13g2_antennanp, 5.4432
      - dantenna 0.52 x 0.52 from VSS to A
 
-Every chain takes the alpha that the taper study picks (keel/alpha.toml, doc/taper_results.rst), which is 0.95 for all three at present. At the rated load the untapered chain scores best, and 0.95 is the best tapered alpha: against alpha = 1 it adds 4 to 7 % of delay and 7 to 15 % of short-circuit energy and saves 4.6 to 6.8 % of the chain's Activ, in the ``make study`` run of the commit that picked it. The cells keep their sites, so every area goal holds as before. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut. keel_hv_fill_1 and keel_hv_fill_2 carry only the row's rails, NWell, pSD, ThickGateOx and DigiBnd, continuous with their neighbours, and their stated bench (benches/fill.sp) bounds the DC current between the rails (at most 0.01 nA) and the capacitance that each adds (at most 1 fF) at every corner.
+Every chain takes the alpha that the taper study picks (keel/alpha.toml, doc/taper_results.rst): the smallest alpha whose worst score is at most 5 % above the untapered chain's, which is 0.9437 for keel_hv_nand3_1, 0.956 for keel_hv_nand4_1 and 0.92 for keel_hv_nor3_1. At the rated load the untapered chain scores best, so the taper is bought with delay. Against alpha = 1 the picks add 5.3 to 6.7 % of delay and 9.9 to 13.6 % of short-circuit energy and save 5.2 % (nand3), 6.1 % (nand4) and 7.3 % (nor3) of the chain's Activ, in the ``make study`` run of the commit that picked them. The cells keep their sites, so every area goal holds as before. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut. keel_hv_fill_1 and keel_hv_fill_2 carry only the row's rails, NWell, pSD, ThickGateOx and DigiBnd, continuous with their neighbours, and their stated bench (benches/fill.sp) bounds the DC current between the rails (at most 0.01 nA) and the capacitance that each adds (at most 1 fF) at every corner.
 
 Taper check
 -----------
@@ -133,7 +133,7 @@ The taper study (doc/taper_results.rst, from ``make study``) switches each input
      - A (at Y) at tt and ss
    * - nand4
      - D (at VSS) at tt and ss
-     - A (at Y), except C at ss for alpha = 1 and 0.95
+     - A (at Y), except C at ss for alpha = 1 and 0.956
    * - nor3
      - C (at VDD) at tt and ss
      - A (at Y) at tt and ss

@@ -134,7 +134,7 @@ Each job is one ngspice process (``set num_threads=1``) in its own folder, build
 Results at the middle grid point
 --------------------------------
 
-Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/tt.json, ss.json and ff.json of the ``make lib`` run at the picked alpha of 0.95 (ps, rise and fall of the output).
+Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/tt.json, ss.json and ff.json of the ``make lib`` run at the picked alphas of 0.9437 (nand3), 0.956 (nand4) and 0.92 (nor3) (ps, rise and fall of the output).
 
 .. list-table::
    :header-rows: 1
@@ -165,132 +165,132 @@ Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/t
      - 184.3
    * - keel_hv_nand3_1
      - A
-     - 173.9
-     - 190.6
-     - 225.4
-     - 272.6
-     - 140.1
-     - 145.3
+     - 173.7
+     - 192.0
+     - 225.2
+     - 274.3
+     - 139.8
+     - 146.6
    * - keel_hv_nand3_1
      - B
-     - 186.4
-     - 174.1
-     - 239.2
-     - 263.3
-     - 152.2
-     - 128.3
+     - 186.0
+     - 175.0
+     - 238.8
+     - 264.7
+     - 151.8
+     - 129.1
    * - keel_hv_nand3_1
      - C
-     - 197.9
-     - 156.2
-     - 251.6
-     - 250.9
-     - 163.5
-     - 108.6
+     - 197.5
+     - 156.7
+     - 251.2
+     - 251.9
+     - 163.2
+     - 108.9
    * - keel_hv_nand4_1
      - A
-     - 176.7
-     - 232.1
-     - 231.2
-     - 337.0
-     - 139.7
-     - 177.5
+     - 177.0
+     - 230.2
+     - 231.5
+     - 334.3
+     - 140.0
+     - 175.9
    * - keel_hv_nand4_1
      - B
-     - 188.6
-     - 222.4
-     - 244.6
-     - 338.7
-     - 150.8
-     - 164.5
+     - 189.0
+     - 221.1
+     - 245.1
+     - 336.7
+     - 151.2
+     - 163.5
    * - keel_hv_nand4_1
      - C
-     - 199.5
-     - 211.7
-     - 256.8
-     - 338.5
-     - 161.2
-     - 150.2
+     - 200.0
+     - 210.6
+     - 257.3
+     - 336.6
+     - 161.7
+     - 149.5
    * - keel_hv_nand4_1
      - D
-     - 208.2
-     - 201.7
-     - 265.9
-     - 336.0
-     - 169.9
-     - 136.6
+     - 208.6
+     - 200.6
+     - 266.5
+     - 334.2
+     - 170.3
+     - 135.9
    * - keel_hv_nor3_1
      - A
-     - 249.9
-     - 157.8
-     - 335.0
-     - 218.8
-     - 199.2
-     - 119.3
+     - 254.7
+     - 156.1
+     - 342.3
+     - 217.0
+     - 203.4
+     - 117.5
    * - keel_hv_nor3_1
      - B
-     - 235.3
-     - 175.8
-     - 330.9
-     - 237.4
-     - 181.8
-     - 137.2
+     - 238.9
+     - 173.5
+     - 336.2
+     - 234.9
+     - 184.5
+     - 135.0
    * - keel_hv_nor3_1
      - C
-     - 221.5
-     - 189.6
-     - 323.9
-     - 251.3
-     - 165.4
-     - 151.6
+     - 224.2
+     - 187.3
+     - 328.5
+     - 248.7
+     - 167.2
+     - 149.5
    * - keel_hv_spare_1
      - A1
-     - 174.1
-     - 190.8
-     - 225.6
-     - 272.9
-     - 140.2
-     - 145.5
+     - 173.8
+     - 192.2
+     - 225.4
+     - 274.6
+     - 139.9
+     - 146.8
    * - keel_hv_spare_1
      - B1
-     - 186.6
-     - 174.3
-     - 239.4
-     - 263.6
-     - 152.3
-     - 128.4
+     - 186.2
+     - 175.2
+     - 239.1
+     - 265.0
+     - 151.9
+     - 129.2
    * - keel_hv_spare_1
      - C1
-     - 198.0
-     - 156.5
-     - 251.8
-     - 251.2
-     - 163.6
-     - 108.8
+     - 197.7
+     - 156.9
+     - 251.4
+     - 252.2
+     - 163.3
+     - 109.1
    * - keel_hv_spare_1
      - A2
-     - 250.3
-     - 158.1
-     - 335.7
-     - 219.2
-     - 199.5
-     - 119.6
+     - 255.1
+     - 156.4
+     - 343.0
+     - 217.4
+     - 203.7
+     - 117.7
    * - keel_hv_spare_1
      - B2
-     - 235.8
-     - 176.1
-     - 331.5
-     - 237.7
-     - 182.1
-     - 137.5
+     - 239.3
+     - 173.8
+     - 336.9
+     - 235.2
+     - 184.8
+     - 135.3
    * - keel_hv_spare_1
      - C2
-     - 221.9
-     - 189.9
-     - 324.6
-     - 251.6
-     - 165.7
-     - 151.8
+     - 224.6
+     - 187.6
+     - 329.2
+     - 249.0
+     - 167.5
+     - 149.7
    * - keel_hv_spare_1
      - A3
      - 165.1
@@ -310,7 +310,7 @@ On the edge that the chain drives, input A (next to the output) is the fastest o
 Cross-checks
 ------------
 
-``signoff run`` re-simulates one grid point of every delay and transition table, the pin capacitances, the leakage states and each pin's rise plus fall energy. In the sign-off run at the picked alpha of 0.95, the largest difference in 150 delay and transition items over the three corners was 1.22 % (1.4 ps, keel_hv_nor3_1 B to Y rise delay at ss, 50 ps and 1 fF) among delays over 10 ps, and 7 ps (0.64 %) in absolute terms (keel_hv_nand4_1 A to Y rise transition at ss, 120 ps and 120 fF), against the check's 5 % or 2 ps.
+``signoff run`` re-simulates one grid point of every delay and transition table, the pin capacitances, the leakage states and each pin's rise plus fall energy. In the sign-off run at the picked alphas of 0.9437, 0.956 and 0.92 (build/signoff/keel_hv/report.json of the ``make signoff`` run that passed with them), the largest difference in 240 delay and transition items over the three corners was 1.13 % (1.3 ps, keel_hv_nor3_1 B to Y rise delay at ss, 50 ps and 1 fF) among delays over 10 ps, and 7 ps (0.43 %) in absolute terms (keel_hv_nand3_1 C to Y fall transition at ss, 50 ps and 120 fF), against the check's 5 % or 2 ps.
 
 tests/test_characterise_cross.py compares each kind of figure with a second measurement, on the inverter at tt with a 2 x 3 grid:
 

@@ -93,7 +93,7 @@ The review of the taper study and the row cells added the findings below.
      - A committed study configuration named a fixed list of variants, so a refinement variant (nand4 at 0.825, say) was refused by ``signoff extract`` and ``make study`` failed.
      - The study writes build/taper/taper_study.toml on each pass, listing that pass's variants.
      - a study run with a refinement pass in CI
-     - Covered now. Every ``make study`` writes build/taper/taper_study.toml for its first pass (15 variants) and again for its refinement pass (0.95 and 0.875 of each stack in the run that picked the present alphas), and extracts each through it.
+     - Covered now. Every ``make study`` writes build/taper/taper_study.toml for its first pass (15 variants), again for each step of the pick's search (one variant of each stack whose bracket is still open, 21 variants over 8 steps in the run that picked the present alphas) and for the bare chains, and extracts each through it.
    * - R11
      - high
      - ``make study`` wrote the report and the pick over their committed copies, so [[rebuilt]] compared each file with itself.
@@ -179,19 +179,19 @@ The third round read the plan's sections on sequential cells, domino gates, the 
      - Rescored from the study's figures with each weight moved by 0.05, the worst score rose strictly as alpha fell for every stack, so the best tapered alpha was always the measured alpha nearest 1 (0.95 after one refinement pass, 0.975 after two).
      - Each chain takes the smallest alpha whose worst score is at most 5 % above the untapered chain's, found by bisection over the drawn layouts with a fixed number of steps.
      - tests/test_taper_score.py (a rising score table, searched from two different starting sets to the same answer), and the study run
-     - PICK_STATUS
+     - Covered now. ``make study`` bisects in at most 8 steps from the bracket of the first pass (1, 0.9, 0.85, 0.8, 0.7) and ends on neighbouring layouts for every stack: nand3 takes 0.9437 (worst score 5.00 % above alpha = 1, the next layout 0.943 outside), nand4 0.956 (4.93 %) and nor3 0.92 (4.95 %). The report gives the alphas that 3 % and 8 % would give by interpolation between measured alphas (0.965 and 0.914 for nand3), and states that every measured worst score rises as alpha falls across the limit. The library, its extraction, Liberty and block were rebuilt at these picks.
    * - R20
      - high
      - The chain bench swept r from 0.5, so the listed misses of category 1 for the three-high chains described the sweep and not the chains.
      - r from 0.02 to 20, with each load also given on the paper's scale, (C_L + C_out) / C_0 of equation (3).
      - tests/test_taper_chains.py and tests/test_taper_c0.py (range, paper scale at one point, C_out against its junction figures), and the study run
-     - CATEGORY_STATUS
+     - Covered now. Categories 1, 2 and 3 appear for nand3, nand4 and nor3 at tt and ss, so the two category-1 rows left signoff/pending. The 1 to 2 boundary lies at r = 0.43 and 0.41 (nand3, tt and ss), 0.52 and 0.50 (nand4) and 0.13 and 0.053 (nor3), which is 5.6, 4.7, 6.1, 5.2, 2.7 and 2.1 on the paper's scale. On that scale our lightest load is already 2.1 to 2.6, because C_out is 0.81 to 1.80 fF against an equation (3) C_0 of 0.35 to 0.98 fF, so the paper's 0.87 and 1.2 lie below our range. The nor3 chain's category 1 rests on gains of 0.43 % (tt) and 0.16 % (ss) in delay at r = 0.02, against 4 % (nand3) and 8 % (nand4).
    * - R21
      - medium
      - The short-circuit energy took off a 1 ps stepped input's charge, which leaves a negative figure at a fanout of one inverter, where the score stops.
      - The energy is VDD times the integral of the smaller of the load inverter's two source currents, each clipped at zero in the direction from VDD to VSS. The stepped figure is kept as the second method.
      - tests/test_taper_bench.py (one inverter and no wire on the output), tests/test_taper_cross.py (both methods at one point)
-     - ENERGY_STATUS
+     - Covered now. At one keel_hv_inv_1 with no wire on the output (nand3 at alpha = 1, input A, tt, 20 ps) the figure is 0.112 fJ, where the stepped method gives -3.00 fJ. At the rated load (input A, tt, 0.3 ns) the two give 14.33 and 14.45 fJ, within the test's 5 %, and the stepped one lies 0.7 % from the supply energy less C V^2.
    * - R22
      - medium
      - alpha_min took the narrowest device as 0.26 um, but the drawn output contact needs 0.30 um of Activ, so alpha 0.78 on a seven-high chain passed the check and then failed to draw.

@@ -20,6 +20,8 @@ def made():
                       "error_a4": -0.123, "balance_v": 1.118, "error_balance": -0.123},
                      {"stack": "nand3", "alpha": 0.7, "corner": "tt", "vt0": 0.66, "plateau_v": None, "a4_v": 1.116,
                       "error_a4": None, "balance_v": 0.858, "error_balance": None}],
+        "runs": [{"stack": "nand3", "corner": "tt", "r": 0.02, "alpha": alpha, "delay_ns": delay}
+                 for alpha, delay in ((1.0, 0.05), (0.7, 0.048))],
     }
     rows = kpex.rows(CELL, (CASES / f"{CELL}_kpex.spice").read_text(), (CASES / f"{CELL}_magic.spice").read_text(), [])
     return c0_rows, result, rows
@@ -71,3 +73,20 @@ def test_missing_figure_fails(part, field):
 def test_section_without_misses_says_so():
     c0_rows, result, rows = made()
     assert chain_report.section(c0_rows, result, rows, [])[-2] == "None."
+
+
+# DELAY GAIN AT THE LIGHTEST LOAD
+def gain_runs(delays, r_values=(0.02, 0.05)):
+    return [{"stack": "nor3", "corner": "tt", "r": r, "alpha": alpha, "delay_ns": delay * (1 + r)}
+            for r in r_values for alpha, delay in delays.items()]
+
+
+@pytest.mark.parametrize("delays, best, gain", [({1.0: 0.100, 0.9: 0.0996, 0.8: 0.0999}, "0.90", "-0.400 %"),
+                                                ({1.0: 0.100, 0.9: 0.0999, 0.8: 0.0996}, "0.80", "-0.400 %")])
+def test_lightest_load_takes_the_best_tapered_alpha_in_both_orders(delays, best, gain):
+    assert chain_report.lightest(gain_runs(delays)) == [["nor3", "tt", "0.0200", best, gain]]
+
+
+def test_lightest_load_without_a_reference_fails():
+    with pytest.raises(ValueError, match="lacks alpha = 1"):
+        chain_report.lightest(gain_runs({0.9: 0.1, 0.8: 0.1}))

@@ -6,19 +6,19 @@ from keel.taper import score
 POINTS = [("tt", 0.02), ("tt", 0.3), ("ss", 0.02), ("ss", 0.3)]
 
 
-def figures(delays, spread=0.01, area=3.0, cell="keel_hv_nand3_1"):
+def figures(delays, spread=0.01, area=3.0, cell="keel_hv_nand3_1", name="nand3"):
     """figures.json content of one stack: alpha to the chain edge delay, the same at every point, with two pins."""
     rows, areas = [], {}
     for alpha, delay in delays.items():
-        name = stack.variant(cell, alpha)
-        areas[name] = {"chain_activ_um2": area * alpha, "cell_um2": 18.346}
+        variant = stack.variant(cell, alpha)
+        areas[variant] = {"chain_activ_um2": area * alpha, "cell_um2": 18.346}
         for corner, slew in POINTS:
             for pin, extra in (("A", 0.0), ("B", spread)):
-                rows.append({"stack": "nand3", "cell": name, "alpha": alpha, "corner": corner, "slew_ns": slew,
+                rows.append({"stack": name, "cell": variant, "alpha": alpha, "corner": corner, "slew_ns": slew,
                              "pin": pin, "chain_edge": "fall", "delay_chain_ns": delay + extra,
                              "delay_other_ns": 0.1, "transition_chain_ns": 2 * delay, "fall_time_ns": 2 * delay,
                              "short_circuit_fj": 10 * delay})
-    return {"rows": rows, "areas": areas, "stacks": {"nand3": cell}}
+    return {"rows": rows, "areas": areas, "stacks": {name: cell}}
 
 
 def test_reference_scores_its_weights():
@@ -203,9 +203,9 @@ def test_section_states_the_pick_and_the_context_budgets():
     text = "\n".join(score.section(figures({1.0: 0.2, 0.9: 0.21458}), (1.0, 0.9)))
     assert "The pick for nand3 is alpha = 0.90" in text
     # 3 % puts the limit at 0.83381, so the line from (1, 0.80952) to (0.9, 0.84087) meets it at 0.9225
-    assert ("A 3 % budget would give about alpha = 0.923, by linear interpolation of the worst score between the "
+    assert ("A budget of 3 % would give about alpha = 0.923, by linear interpolation of the worst score between the "
             "measured alphas 1.00 (within it) and 0.90 (outside it).") in text
-    assert "With a 8 % budget every measured alpha lies within it." in text
+    assert "Every measured alpha lies within a budget of 8 %." in text
     assert "Every measured alpha lies within the budget." in text
 
 
@@ -219,3 +219,15 @@ def test_interpolation_in_both_orders(upper, lower, expected):
 def test_interpolation_outside_the_bracket_fails(limit):
     with pytest.raises(ValueError, match="do not bracket the limit"):
         score.interpolated(1.0, 0.9, {1.0: 1.0, 0.9: 1.1}, limit)
+
+
+def test_section_and_alpha_file_take_every_stack(tmp_path):
+    first = figures({1.0: 0.2, 0.9: 0.21458})
+    second = figures({1.0: 0.2, 0.9: 0.2005}, cell="keel_hv_nand4_1", name="nand4")
+    both = {"rows": first["rows"] + second["rows"], "areas": {**first["areas"], **second["areas"]},
+            "stacks": {**first["stacks"], **second["stacks"]}}
+    text = "\n".join(score.section(both, (1.0, 0.9)))
+    assert "The pick for nand3 is alpha = 0.90" in text and "The pick for nand4 is alpha = 0.90" in text
+    path = tmp_path / "alpha.toml"
+    path.write_text(score.alpha_file(both))
+    assert stack.picks(path) == {("keel_hv_nand3_1", "nmos"): 0.9, ("keel_hv_nand4_1", "nmos"): 0.9}

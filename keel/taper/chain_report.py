@@ -5,6 +5,23 @@ from keel.taper.report import alpha_text, fixed, heading, list_table
 PAPER_RATIOS = {1: 0.87, 2: 1.2, 3: 5.0}
 
 
+def lightest(runs):
+    """Rows of the best tapered delay against alpha = 1 at each stack and corner's least r."""
+    grouped = {}
+    for row in runs:
+        grouped.setdefault((row["stack"], row["corner"]), []).append(row)
+    body = []
+    for (stack, corner), rows in sorted(grouped.items()):
+        least = min(row["r"] for row in rows)
+        delays = {row["alpha"]: row["delay_ns"] for row in rows if row["r"] == least}
+        if 1.0 not in delays or len(delays) < 2:
+            raise ValueError(f"{stack} at {corner}: r = {least:g} lacks alpha = 1 or a tapered alpha")
+        best = min(sorted(alpha for alpha in delays if alpha != 1.0), key=lambda alpha: delays[alpha])
+        body.append([stack, corner, fixed(least, 3), alpha_text(best),
+                     f"{fixed(100 * (delays[best] / delays[1.0] - 1), 3)} %"])
+    return body
+
+
 def section(c0_rows, result, kpex_rows, misses):
     """rst lines of C_0, the load categories, the plateau and the second extraction."""
     from keel.taper import kpex
@@ -75,6 +92,13 @@ def section(c0_rows, result, kpex_rows, misses):
              fixed(row["r_high"], 3), fixed(row["r"], 3), fixed(row["paper"], 3)] for row in result["boundaries"]]
     lines += list_table("Boundaries", ["stack", "corner", "categories", "r below", "r above", "boundary r",
                                        "paper scale"], body or [["none", "", "", "", "", "", ""]])
+    lines += [
+        "The rule takes any shorter delay as category 1, so the table below gives how much shorter the best tapered "
+        "delay is at the lightest load of the sweep.",
+        "",
+    ]
+    lines += list_table("Delay gain at the lightest load", ["stack", "corner", "r", "best tapered alpha",
+                                                            "50 % delay against alpha = 1"], lightest(result["runs"]))
 
     # PLATEAU
     lines += heading("Plateau voltage", "~")

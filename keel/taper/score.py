@@ -281,10 +281,10 @@ def section(figures, first_pass):
             other = limit_of(alphas, budget)
             high, low = bracket(order, worst_scores(alphas), other)
             if low == len(order):
-                lines.append(f"With a {100 * budget:g} % budget every measured alpha lies within it.")
+                lines.append(f"Every measured alpha lies within a budget of {100 * budget:g} %.")
                 continue
-            found = interpolated(order[high], order[low], worst_scores(alphas), other)
-            lines.append(f"A {100 * budget:g} % budget would give about alpha = {found:.3f}, by linear interpolation of "
+            estimate = interpolated(order[high], order[low], worst_scores(alphas), other)
+            lines.append(f"A budget of {100 * budget:g} % would give about alpha = {estimate:.3f}, by linear interpolation of "
                          f"the worst score between the measured alphas {alpha_text(order[high])} (within it) and "
                          f"{alpha_text(order[low])} (outside it).")
         broken = inversions(worst_scores(alphas), limit)

@@ -38,7 +38,8 @@ class Circuit:
     outputs: tuple
     function: dict          # output to Liberty function
     devices: tuple
-    kind: str = "logic"     # logic, chain, tap, fill, decap or antenna
+    kind: str = "logic"     # logic, flop, chain, tap, fill, decap or antenna
+    state: dict = None      # a flop's Liberty ff group: next_state and clocked_on
 
     @property
     def ports(self):
@@ -100,6 +101,39 @@ def spare(cell):
     return Circuit(cell, (*nand3, *nor3, "A3"), ("Y1", "Y2", "Y3"), function, tuple(devices))
 
 
+def dff(cell):
+    """Rising-edge master-slave flip-flop: transmission gates forward, clocked inverters as keepers.
+
+    clkn = !CLK and clkp = !clkn are the local phases. The master (m) follows dn = !D while CLK is low and
+    holds through its keeper while CLK is high; the slave (s) follows mb = !m while CLK is high. Q = !sb."""
+    def inv(name, output, gate, part):
+        return [Device(f"XN{name}", "nmos", output, gate, "VSS", stack.single(f"{cell}.{part}", "nmos")),
+                Device(f"XP{name}", "pmos", output, gate, "VDD", stack.single(f"{cell}.{part}", "pmos"))]
+
+    def passgate(name, a, b, on_high, on_low, part):
+        return [Device(f"XN{name}", "nmos", b, on_high, a, stack.single(f"{cell}.{part}", "nmos")),
+                Device(f"XP{name}", "pmos", b, on_low, a, stack.single(f"{cell}.{part}", "pmos"))]
+
+    def keeper(name, output, data, on_high, on_low):
+        # Two-high stacks, data device at the rail and clock device at the held node
+        wn, wp = stack.single(f"{cell}.keeper", "nmos"), stack.single(f"{cell}.keeper", "pmos")
+        inner_n, inner_p = f"{name.lower()}n", f"{name.lower()}p"
+        return [Device(f"XN{name}0", "nmos", inner_n, data, "VSS", wn),
+                Device(f"XN{name}1", "nmos", output, on_high, inner_n, wn),
+                Device(f"XP{name}0", "pmos", inner_p, data, "VDD", wp),
+                Device(f"XP{name}1", "pmos", output, on_low, inner_p, wp)]
+
+    devices = (inv("C0", "clkn", "CLK", "clock") + inv("C1", "clkp", "clkn", "clock")
+               + inv("D0", "dn", "D", "input")
+               + passgate("T0", "dn", "m", "clkn", "clkp", "pass") + inv("M0", "mb", "m", "latch")
+               + keeper("MK", "m", "mb", "clkp", "clkn")
+               + passgate("T1", "mb", "s", "clkp", "clkn", "pass") + inv("S0", "sb", "s", "latch")
+               + keeper("SK", "s", "sb", "clkn", "clkp")
+               + inv("Q0", "Q", "sb", "output"))
+    return Circuit(cell, ("D", "CLK"), ("Q",), {"Q": "IQ"}, tuple(devices), kind="flop",
+                   state={"next_state": "D", "clocked_on": "CLK"})
+
+
 def bare(cell):
     """A gate's series chain alone, from its rail to Y, for the taper study's chain bench."""
     kind = stack.parse_bare(cell)[0]
@@ -153,6 +187,7 @@ BUILDERS = {
     "keel_hv_decap_8": decap,
     "keel_hv_tie_1": tie,
     "keel_hv_antenna_1": antenna,
+    "keel_hv_dff_1": dff,
 }
 
 

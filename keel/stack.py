@@ -103,6 +103,13 @@ SINGLE = {
     "keel_hv_spare_1.nand3": {"pmos": 1.80},
     "keel_hv_spare_1.nor3": {"nmos": 0.80},
     "keel_hv_spare_1.inv": {"nmos": 0.80, "pmos": 1.80},
+    # Flip-flop. The keepers only hold a node, so they take the narrowest contacted width.
+    "keel_hv_dff_1.clock": {"nmos": 0.50, "pmos": 1.10},
+    "keel_hv_dff_1.input": {"nmos": 0.50, "pmos": 1.10},
+    "keel_hv_dff_1.pass": {"nmos": 0.50, "pmos": 1.10},
+    "keel_hv_dff_1.latch": {"nmos": 0.50, "pmos": 1.10},
+    "keel_hv_dff_1.keeper": {"nmos": 0.30, "pmos": 0.30},
+    "keel_hv_dff_1.output": {"nmos": 0.80, "pmos": 1.80},
 }
 
 

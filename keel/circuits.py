@@ -114,21 +114,23 @@ def dff(cell):
         return [Device(f"XN{name}", "nmos", b, on_high, a, stack.single(f"{cell}.{part}", "nmos")),
                 Device(f"XP{name}", "pmos", b, on_low, a, stack.single(f"{cell}.{part}", "pmos"))]
 
-    def keeper(name, output, data, on_high, on_low):
-        # Two-high stacks, data device at the rail and clock device at the held node
-        wn, wp = stack.single(f"{cell}.keeper", "nmos"), stack.single(f"{cell}.keeper", "pmos")
-        inner_n, inner_p = f"{name.lower()}n", f"{name.lower()}p"
-        return [Device(f"XN{name}0", "nmos", inner_n, data, "VSS", wn),
-                Device(f"XN{name}1", "nmos", output, on_high, inner_n, wn),
-                Device(f"XP{name}0", "pmos", inner_p, data, "VDD", wp),
-                Device(f"XP{name}1", "pmos", output, on_low, inner_p, wp)]
+    def keeper(name, output, part):
+        # Two-high stacks from the width table, data device at the rail and clock device at the held node
+        found = []
+        for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
+            chain = stack.chain(cell, kind, part)
+            inner = f"{name.lower()}{kind[0]}"
+            nodes = [rail, inner, output]
+            found += [Device(f"X{kind[0].upper()}{name}{i}", kind, nodes[i + 1], gate, nodes[i], width)
+                      for i, (gate, width) in enumerate(zip(chain.gates(), chain.widths()))]
+        return found
 
     devices = (inv("C0", "clkn", "CLK", "clock") + inv("C1", "clkp", "clkn", "clock")
                + inv("D0", "dn", "D", "input")
                + passgate("T0", "dn", "m", "clkn", "clkp", "pass") + inv("M0", "mb", "m", "latch")
-               + keeper("MK", "m", "mb", "clkp", "clkn")
+               + keeper("MK", "m", "master")
                + passgate("T1", "mb", "s", "clkp", "clkn", "pass") + inv("S0", "sb", "s", "latch")
-               + keeper("SK", "s", "sb", "clkn", "clkp")
+               + keeper("SK", "s", "slave")
                + inv("Q0", "Q", "sb", "output"))
     return Circuit(cell, ("D", "CLK"), ("Q",), {"Q": "IQ"}, tuple(devices), kind="flop",
                    state={"next_state": "D", "clocked_on": "CLK"})

@@ -7,7 +7,7 @@ from keel.template import TEMPLATE, close
 SITE = "keel_hv_site"
 LAYER = "Metal1"
 PREAMBLE = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER",
+CLASSES = {"logic": "CORE", "flop": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER",
            "antenna": "CORE ANTENNACELL"}
 
 

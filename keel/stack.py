@@ -15,10 +15,12 @@ class Chain:
     inputs: tuple        # from the output down to the rail
     w0: float            # width of the device at the rail, um
     alpha: float
+    part: str = None     # names the chain where a cell holds several of one kind
+    tapered: bool = True
 
     @property
     def name(self):
-        return f"{self.cell}.{self.kind}"
+        return f"{self.cell}.{self.part}.{self.kind}" if self.part else f"{self.cell}.{self.kind}"
 
     @property
     def height(self):
@@ -90,6 +92,27 @@ def width_table(table):
 
 CHAINS = width_table(picks())
 
+# UNTAPERED CHAINS
+# A keeper only holds its node, so both devices of its stack take the narrowest contacted width. These
+# chains stay out of the taper study and keel/alpha.toml, and make check-taper holds them to equal widths.
+KEEPER_WIDTH = TEMPLATE.narrowest_device
+UNTAPERED = [
+    Chain("keel_hv_dff_1", "nmos", ("clkp", "mb"), w0=KEEPER_WIDTH, alpha=1.0, part="master", tapered=False),
+    Chain("keel_hv_dff_1", "pmos", ("clkn", "mb"), w0=KEEPER_WIDTH, alpha=1.0, part="master", tapered=False),
+    Chain("keel_hv_dff_1", "nmos", ("clkn", "sb"), w0=KEEPER_WIDTH, alpha=1.0, part="slave", tapered=False),
+    Chain("keel_hv_dff_1", "pmos", ("clkp", "sb"), w0=KEEPER_WIDTH, alpha=1.0, part="slave", tapered=False),
+]
+
+# Chains whose gates are driven by inner nets carry each net's name as a text on TEXT.drawing (63/0) over
+# its Metal1. Magic reads that layer as a comment and the kit's LVS deck only for device markers, so the
+# texts name nothing but for the taper check.
+NET_TEXT = (63, 0)
+
+
+def table():
+    """Every chain of the width table, tapered and untapered."""
+    return CHAINS + UNTAPERED
+
 SINGLE = {
     "keel_hv_inv_1": {"nmos": 0.80, "pmos": 1.80},
     "keel_hv_buf_1.stage1": {"nmos": 0.50, "pmos": 1.10},
@@ -103,12 +126,11 @@ SINGLE = {
     "keel_hv_spare_1.nand3": {"pmos": 1.80},
     "keel_hv_spare_1.nor3": {"nmos": 0.80},
     "keel_hv_spare_1.inv": {"nmos": 0.80, "pmos": 1.80},
-    # Flip-flop. The keepers only hold a node, so they take the narrowest contacted width.
+    # Flip-flop. Its keeper stacks are the untapered chains below the table.
     "keel_hv_dff_1.clock": {"nmos": 0.50, "pmos": 1.10},
     "keel_hv_dff_1.input": {"nmos": 0.50, "pmos": 1.10},
     "keel_hv_dff_1.pass": {"nmos": 0.50, "pmos": 1.10},
     "keel_hv_dff_1.latch": {"nmos": 0.50, "pmos": 1.10},
-    "keel_hv_dff_1.keeper": {"nmos": 0.30, "pmos": 0.30},
     "keel_hv_dff_1.output": {"nmos": 0.80, "pmos": 1.80},
 }
 
@@ -137,6 +159,8 @@ def check_chain(chain):
         raise ValueError(f"{chain.name}: w0 = {chain.w0} um lies outside the {chain.kind} band (at most {limit} um)")
     if chain.alpha > 1:
         raise ValueError(f"{chain.name}: alpha = {chain.alpha} widens the chain towards the output")
+    if not chain.tapered and chain.alpha != 1:
+        raise ValueError(f"{chain.name}: alpha = {chain.alpha} on a chain that the table holds untapered")
     least = alpha_min(chain.w0, chain.height)
     narrowest = snap(chain.w0 * chain.alpha ** (chain.height - 1))
     if chain.alpha < least:
@@ -210,24 +234,29 @@ def parse_bare(name):
     return kind, int(match.group("height")), decoded(match.group("digits"))
 
 
-def chain(cell, kind):
+def chain(cell, kind, part=None):
     named = parse_bare(cell)
     if named is not None:
         bare_kind, height, alpha = named
-        if bare_kind != kind:
+        if bare_kind != kind or part is not None:
             raise KeyError(f"no chain {cell}.{kind}: a bare chain holds only {bare_kind}")
         drawn = dataclasses.replace(gate_chain(kind, height), cell=cell, alpha=alpha)
         check_chain(drawn)
         return drawn
     base, alpha = parse_variant(cell)
-    for found in CHAINS:
-        if found.cell == base and found.kind == kind:
-            if alpha is None:
+    if alpha is None:
+        for found in table():
+            if (found.cell, found.kind, found.part) == (cell, kind, part):
                 return found
-            drawn = dataclasses.replace(found, cell=cell, alpha=alpha)
-            check_chain(drawn)
-            return drawn
-    raise KeyError(f"no chain {cell}.{kind} in the width table")
+    else:
+        # A study variant moves the alpha of the tapered chains only.
+        for found in CHAINS:
+            if (found.cell, found.kind, found.part) == (base, kind, part):
+                drawn = dataclasses.replace(found, cell=cell, alpha=alpha)
+                check_chain(drawn)
+                return drawn
+    named = f"{cell}.{part}.{kind}" if part else f"{cell}.{kind}"
+    raise KeyError(f"no chain {named} in the width table")
 
 
 def chains(cell):
@@ -235,8 +264,9 @@ def chains(cell):
     named = parse_bare(cell)
     if named is not None:
         return [chain(cell, named[0])]
-    base, _ = parse_variant(cell)
-    return [chain(cell, found.kind) for found in CHAINS if found.cell == base]
+    base, alpha = parse_variant(cell)
+    found = CHAINS if alpha is not None else table()
+    return [chain(cell, one.kind, one.part) for one in found if one.cell == base]
 
 
 def single(cell, kind):

@@ -1,6 +1,7 @@
 from keel import stack
 from keel.cells.antenna import antenna
 from keel.cells.decap import decap
+from keel.cells.dff import dff
 from keel.cells.fill import fill
 from keel.cells.logic import bare_chain, buffer, inverter, nand, nor
 from keel.cells.spare import spare
@@ -21,6 +22,7 @@ GENERATORS = {
     "keel_hv_decap_8": lambda cell: decap(cell, 8),
     "keel_hv_tie_1": lambda cell: tie(cell),
     "keel_hv_antenna_1": lambda cell: antenna(cell),
+    "keel_hv_dff_1": lambda cell: dff(cell),
 }
 
 # BARE CHAINS

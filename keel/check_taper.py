@@ -12,7 +12,7 @@ ROUNDING = 0.0025
 SLACK = 1e-6
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 WIRING = (layers.GATPOLY, layers.CONT, layers.METAL1)    # conductor, cut, conductor
-LABELS = layers.METAL1_TEXT
+LABELS = (layers.METAL1_TEXT, stack.NET_TEXT)            # pins, and inner nets that drive a chain
 PACKAGE = pathlib.Path(__file__).resolve().parent    # keel/
 
 
@@ -132,8 +132,20 @@ def drawn_chains(region, kind):
     return chains
 
 
-def series_gates(path, chain):
-    """The file's layout, its layer reader and the chain's gates from the rail to the output."""
+def listed(chain, table=None):
+    """The table's chains of the chain's cell and kind, the chain itself among them."""
+    table = stack.table() if table is None else table
+    found = [one for one in table if (one.cell, one.kind) == (chain.cell, chain.kind)]
+    if not any(one.part == chain.part for one in found):
+        found.append(chain)
+    return found
+
+
+def series_gates(path, chain, table=None):
+    """The file's layout, its layer reader and the chain's gates from the rail to the output.
+
+    Where the table holds several chains of one kind in the cell, each is told apart by the names on
+    its gates' nets."""
     if chain.kind not in RAILS:
         raise TaperError(f"{chain.name}: unknown device kind {chain.kind!r}")
     layout, region = read(path, chain.cell)
@@ -141,9 +153,22 @@ def series_gates(path, chain):
     chains = drawn_chains(region, chain.kind)
     if not chains:
         raise TaperError(f"{chain.name}: no chain found in {path}")
-    if len(chains) > 1:
-        raise TaperError(f"{chain.name}: {len(chains)} series {chain.kind} chains in {path}, the table holds one "
+    count = len(listed(chain, table))
+    if len(chains) != count:
+        holds = "one" if count == 1 else str(count)
+        raise TaperError(f"{chain.name}: {len(chains)} series {chain.kind} chains in {path}, the table holds {holds} "
                          f"(a chain drawn as parallel fingers is not read)")
+    if count > 1:
+        wanted = set(chain.inputs)
+
+        def driven(run):
+            names = driving(layout, region, chain.cell, run[0])
+            return all(len(found) == 1 for found in names) and set().union(*names) == wanted
+
+        chains = [run for run in chains if driven(run)]
+        if len(chains) != 1:
+            raise TaperError(f"{chain.name}: {len(chains) or 'none'} of the {count} series {chain.kind} chains "
+                             f"in {path} are driven by {' and '.join(sorted(wanted))}")
     run, left, right = chains[0]
 
     # RAIL END
@@ -184,23 +209,27 @@ def connected(seed, wiring):
             return found
 
 
-def inputs(path, chain):
-    """Pin that drives each of the chain's gates, from the rail to the output.
+def driving(layout, region, cell, gates):
+    """Names on each gate's net, traced through GatPoly, Cont and Metal1 to the texts over its Metal1."""
+    wiring = [region(pair) for pair in WIRING]
+    texts = db.Texts()
+    for pair in LABELS:
+        texts += db.Texts(layout.cell(cell).begin_shapes_rec(layout.layer(*pair)))
+    return [{text.string for text in texts.interacting(connected(db.Region(gate), wiring)[-1]).each()} for gate in gates]
 
-    Each gate is traced through GatPoly, Cont and Metal1 to the pin labels on its Metal1."""
+
+def inputs(path, chain):
+    """Pin or inner net that drives each of the chain's gates, from the rail to the output."""
     layout, region, run = series_gates(path, chain)
     rail = RAILS[chain.kind]
-    wiring = [region(pair) for pair in WIRING]
-    labels = db.Texts(layout.cell(chain.cell).begin_shapes_rec(layout.layer(*LABELS)))
     pins = []
-    for index, gate in enumerate(run):
-        names = sorted({text.string for text in labels.interacting(connected(db.Region(gate), wiring)[-1]).each()})
+    for index, (gate, names) in enumerate(zip(run, driving(layout, region, chain.cell, run))):
         where = f"{chain.name}: device {index + 1} from {rail} (gate at x = {gate.bbox().center().x * layout.dbu:.3f} um)"
         if not names:
             raise TaperError(f"{where} reaches no pin label on Metal1 in {path}")
         if len(names) > 1:
-            raise TaperError(f"{where} reaches the pins {' and '.join(names)} in {path}")
-        pins.append(names[0])
+            raise TaperError(f"{where} reaches the pins {' and '.join(sorted(names))} in {path}")
+        pins.append(next(iter(names)))
     return pins
 
 
@@ -231,6 +260,9 @@ def judge(chain, widths, pins):
     # WIDTHS
     tapers = len({snap(value) for value in ideal}) > 1
     steps = list(zip(widths, widths[1:]))
+    if not chain.tapered and any(abs(outer - inner) > SLACK for inner, outer in steps):
+        return failures + [f"{chain.name}: widths {drawn} um from {rail} where the table holds the chain "
+                           f"untapered ({table} um)"]
     if tapers and all(outer > inner + SLACK for inner, outer in steps):
         return failures + [f"{chain.name}: reversed chain, widths rise from {rail} ({drawn} um) where the table falls ({table} um)"]
     if tapers and all(abs(outer - inner) <= SLACK for inner, outer in steps):
@@ -250,7 +282,7 @@ def judge(chain, widths, pins):
 def check(folder, chain):
     """Report line and failures of one chain. Every error counts as a failure."""
     rail = RAILS.get(chain.kind, chain.kind)
-    head = f"{chain.name}  alpha {chain.alpha}"
+    head = f"{chain.name}  alpha {chain.alpha}" if chain.tapered else f"{chain.name}  untapered"
     path = pathlib.Path(folder) / f"{chain.cell}.gds"
     try:
         widths = measure(path, chain)
@@ -297,16 +329,17 @@ def unlisted(folder, chains):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m keel.check_taper",
-                                     description="Check the drawn widths and input order of every tapered chain "
-                                                 "against the width table.")
+                                     description="Check the drawn widths and input order of every chain "
+                                                 "of the width table, tapered or not.")
     parser.add_argument("gds", type=pathlib.Path, help="folder of CELL.gds files")
     options = parser.parse_args(argv)
-    if not stack.CHAINS:
+    table = stack.table()
+    if not table:
         print("the width table holds no chains, so there is nothing to check")
         return 1
 
     failed = 0
-    for chain in stack.CHAINS:
+    for chain in table:
         line, failures = check(options.gds, chain)
         print(line)
         for failure in failures:
@@ -314,16 +347,16 @@ def main(argv=None):
         failed += bool(failures)
 
     # CHAINS OUTSIDE THE TABLE
-    extra = unlisted(options.gds, stack.CHAINS)
+    extra = unlisted(options.gds, table)
     for line, failures in extra:
         print(line)
         for failure in failures:
             print(f"  {failure}")
     if not failed and not extra:
-        print(f"taper: {len(stack.CHAINS)} chains ok")
+        print(f"taper: {len(table)} chains ok")
         return 0
     outside = f", {len(extra)} drawn outside the table" if extra else ""
-    print(f"taper: {failed} of {len(stack.CHAINS)} chains failed{outside}")
+    print(f"taper: {failed} of {len(table)} chains failed{outside}")
     return 1
 
 

@@ -31,3 +31,10 @@ def test_whole_liberty_after_a_cut_one(tmp_path):
     library.write_text(WHOLE)
     assert verilog(library, tmp_path / "build") == 0
     assert "  specify" in (tmp_path / "build" / "verilog" / "keel_hv_inv_1.v").read_text().splitlines()
+
+
+def test_cells_step_builds_the_flip_flop(tmp_path):
+    build.cells(tmp_path, ["keel_hv_dff_1"])
+    assert (tmp_path / "gds" / "keel_hv_dff_1.gds").is_file()
+    assert (tmp_path / "schematic" / "keel_hv_dff_1.spice").read_text().count("\nX") == 24
+    assert "MACRO keel_hv_dff_1" in (tmp_path / "lef" / "keel_hv_dff_1.lef").read_text()

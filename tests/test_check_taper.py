@@ -103,10 +103,11 @@ def edit(path, change):
     return path
 
 
-def relabel(path, names):
-    """Renames pin labels on Metal1, old name to new, or deletes them where the new name is None."""
+def relabel(path, names, pair=layers.METAL1_TEXT):
+    """Renames pin labels on Metal1 (or texts on another layer), old name to new, or deletes them where the
+    new name is None."""
     def change(layer):
-        for shape in list(layer(layers.METAL1_TEXT).each()):
+        for shape in list(layer(pair).each()):
             if shape.is_text() and shape.text.string in names:
                 if names[shape.text.string] is None:
                     shape.delete()
@@ -296,7 +297,7 @@ def real_gds(folder, name):
     return draw_gds(name, folder / f"{name}.gds")
 
 
-@pytest.mark.parametrize("chain", stack.CHAINS, ids=lambda chain: chain.name)
+@pytest.mark.parametrize("chain", stack.table(), ids=lambda chain: chain.name)
 def test_real_cell_passes(tmp_path, chain):
     assert verdict(real_gds(tmp_path, chain.cell), chain) == []
 
@@ -388,6 +389,7 @@ def report(chain):
 
 @pytest.mark.parametrize("changed", [("keel_hv_nand3_1", "nmos"), ("keel_hv_nor3_1", "pmos")], ids=["nand3", "nor3"])
 def test_real_spare_with_unequal_alphas_passes(tmp_path, monkeypatch, capsys, changed):
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     chains = spare_table(monkeypatch, changed)
     assert [chain.kind for chain in chains] == ["nmos", "pmos"]
     assert chains[0].alpha != chains[1].alpha
@@ -400,6 +402,7 @@ def test_real_spare_with_unequal_alphas_passes(tmp_path, monkeypatch, capsys, ch
 
 
 def test_real_spare_with_its_alphas_swapped_in_the_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     nmos, pmos = spare_table(monkeypatch, ("keel_hv_nand3_1", "nmos"))
     real_gds(tmp_path, SPARE_CELL)
     monkeypatch.setattr(stack, "CHAINS", [dataclasses.replace(nmos, alpha=pmos.alpha), dataclasses.replace(pmos, alpha=nmos.alpha)])
@@ -414,6 +417,7 @@ def test_real_spare_with_its_alphas_swapped_in_the_table_fails(tmp_path, monkeyp
 
 
 def test_real_spare_with_its_inputs_swapped_in_the_table_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     nmos, pmos = spare_table(monkeypatch, ("keel_hv_nand3_1", "nmos"))
     real_gds(tmp_path, SPARE_CELL)
     monkeypatch.setattr(stack, "CHAINS", [dataclasses.replace(nmos, inputs=pmos.inputs), dataclasses.replace(pmos, inputs=nmos.inputs)])
@@ -429,6 +433,7 @@ def test_real_spare_with_its_inputs_swapped_in_the_table_fails(tmp_path, monkeyp
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_real_spare_with_a_chain_missing_from_the_table_fails(tmp_path, monkeypatch, capsys, kind):
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     real_gds(tmp_path, SPARE_CELL)
     kept = [chain for chain in stack.CHAINS if chain.cell == SPARE_CELL and chain.kind != kind]
     monkeypatch.setattr(stack, "CHAINS", kept)
@@ -477,6 +482,117 @@ def test_device_in_fingers_is_refused(tmp_path):
         f"(pin C drives 2 of them, and a device drawn as fingers is not read)"]
 
 
+# UNTAPERED CHAINS
+KEEPER = stack.Chain(CELL, "nmos", ("A", "B"), w0=0.30, alpha=1.0, part="keeper", tapered=False)
+DFF = "keel_hv_dff_1"
+KEEPERS = [chain for chain in stack.UNTAPERED if chain.cell == DFF]
+
+
+def test_untapered_chain_passes(tmp_path):
+    path = draw(tmp_path, [0.3, 0.3])
+    assert measure(path, KEEPER) == [0.3, 0.3]
+    assert inputs(path, KEEPER) == ["B", "A"]
+    assert verdict(path, KEEPER) == []
+
+
+@pytest.mark.parametrize("drawn", [[0.35, 0.3], [0.3, 0.35]], ids=["tapered", "reversed"])
+def test_untapered_chain_drawn_unequal_fails(tmp_path, drawn):
+    failures = verdict(draw(tmp_path, drawn), KEEPER)
+    assert failures == [f"{CELL}.keeper.nmos: widths {drawn[0]:.3f} {drawn[1]:.3f} um from VSS where the table "
+                        f"holds the chain untapered (0.300 0.300 um)"]
+
+
+@pytest.mark.parametrize("step, ok", [(0.0, True), (5e-7, True), (2e-6, False), (-2e-6, False)])
+def test_untapered_step_limit(step, ok):
+    failures = judge(KEEPER, [0.3, 0.3 + step], ["B", "A"])
+    assert (failures == []) == ok, failures
+
+
+def test_untapered_chain_at_another_width_fails(tmp_path):
+    failures = verdict(draw(tmp_path, [0.35, 0.35]), KEEPER)
+    assert [failure.split()[1] for failure in failures] == ["W0", "W1"]
+
+
+def test_untapered_inputs_wired_in_reverse_fail(tmp_path):
+    path = draw(tmp_path, [0.3, 0.3], pins=["A", "B"])
+    assert verdict(path, KEEPER) == [
+        f"{CELL}.keeper.nmos: device 1 from VSS is driven by pin A, the table gives input B",
+        f"{CELL}.keeper.nmos: device 2 from VSS is driven by pin B, the table gives input A"]
+
+
+def test_untapered_report_line(tmp_path):
+    draw(tmp_path, [0.3, 0.3])
+    line, failures = check_taper.check(tmp_path, KEEPER)
+    assert failures == [] or all("older than" in failure for failure in failures)
+    assert line.startswith(f"{CELL}.keeper.nmos  untapered  widths from VSS: 0.300 0.300 um  pins B A")
+
+
+def test_keepers_are_in_the_table():
+    assert [(chain.part, chain.kind) for chain in KEEPERS] == [
+        ("master", "nmos"), ("master", "pmos"), ("slave", "nmos"), ("slave", "pmos")]
+    assert all(not chain.tapered and chain.alpha == 1 for chain in KEEPERS)
+
+
+def test_real_keepers_are_read(tmp_path, monkeypatch, capsys):
+    real_gds(tmp_path, DFF)
+    monkeypatch.setattr(stack, "CHAINS", [])
+    assert check_taper.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [f"{DFF}.master.nmos  untapered  widths from VSS: 0.300 0.300 um  pins mb clkp  ok",
+                     f"{DFF}.master.pmos  untapered  widths from VDD: 0.300 0.300 um  pins mb clkn  ok",
+                     f"{DFF}.slave.nmos  untapered  widths from VSS: 0.300 0.300 um  pins sb clkn  ok",
+                     f"{DFF}.slave.pmos  untapered  widths from VDD: 0.300 0.300 um  pins sb clkp  ok",
+                     "taper: 4 chains ok"]
+
+
+@pytest.mark.parametrize("widths", [[0.35, 0.30], [0.30, 0.35]], ids=["tapered", "reversed"])
+@pytest.mark.parametrize("chain", KEEPERS, ids=lambda chain: chain.name)
+def test_real_keeper_drawn_unequal_fails(tmp_path, monkeypatch, chain, widths):
+    honest = stack.Chain.widths
+    monkeypatch.setattr(stack.Chain, "widths", lambda self: widths if self.part == chain.part and self.kind == chain.kind
+                        else honest(self))
+    path = real_gds(tmp_path, DFF)
+    assert measure(path, chain) == widths
+    assert verdict(path, chain) == [f"{chain.name}: widths {widths[0]:.3f} {widths[1]:.3f} um from "
+                                    f"{check_taper.RAILS[chain.kind]} where the table holds the chain untapered "
+                                    f"(0.300 0.300 um)"]
+
+
+def test_real_keeper_with_its_clock_device_at_the_rail_fails(tmp_path):
+    # The generator refuses a swapped stack order (tests/test_dff_layout.py), so the swap is planted in the
+    # net texts: the data gate now carries the name clkp and the clock gate mb.
+    path = relabel(real_gds(tmp_path, DFF), {"mb": "clkp", "clkp": "mb"}, stack.NET_TEXT)
+    chain = next(chain for chain in KEEPERS if chain.name == f"{DFF}.master.nmos")
+    assert inputs(path, chain) == ["clkp", "mb"]
+    assert verdict(path, chain) == [
+        f"{chain.name}: device 1 from VSS is driven by pin clkp, the table gives input mb",
+        f"{chain.name}: device 2 from VSS is driven by pin mb, the table gives input clkp"]
+
+
+def test_real_keeper_missing_from_the_table_fails(tmp_path, monkeypatch, capsys):
+    real_gds(tmp_path, DFF)
+    monkeypatch.setattr(stack, "CHAINS", [])
+    monkeypatch.setattr(stack, "UNTAPERED", [chain for chain in KEEPERS if chain.name != f"{DFF}.slave.nmos"])
+    assert check_taper.main([str(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    assert (f"{DFF}.master.nmos: 2 series nmos chains in {tmp_path / DFF}.gds, the table holds one "
+            f"(a chain drawn as parallel fingers is not read)") in output
+    assert output.splitlines()[-1] == "taper: 1 of 3 chains failed"
+
+
+@pytest.mark.parametrize("names", [{"sb": None}, {"sb": "mb", "clkn": "clkp"}], ids=["missing", "alike"])
+def test_real_keeper_whose_nets_are_not_told_apart_fails(tmp_path, names):
+    path = relabel(real_gds(tmp_path, DFF), names, stack.NET_TEXT)
+    master, _, slave, _ = KEEPERS
+    with pytest.raises(TaperError, match="none of the 2 series nmos chains .* are driven by clkn and sb"):
+        measure(path, slave)
+    if "clkn" in names:
+        with pytest.raises(TaperError, match="2 of the 2 series nmos chains .* are driven by clkp and mb"):
+            measure(path, master)
+    else:
+        assert verdict(path, master) == []
+
+
 # SOURCES
 def test_generator_sources():
     names = {path.relative_to(check_taper.PACKAGE.parent).as_posix() for path in check_taper.generator_sources()}
@@ -520,12 +636,15 @@ def test_no_sources_fails(tmp_path):
 def test_main_reports_every_missing_cell(tmp_path, capsys):
     assert check_taper.main([str(tmp_path)]) == 1
     output = capsys.readouterr().out
-    for chain in stack.CHAINS:
-        assert f"{chain.name}  alpha {chain.alpha}  not read  FAILED" in output
+    for chain in stack.table():
+        head = f"alpha {chain.alpha}" if chain.tapered else "untapered"
+        assert f"{chain.name}  {head}  not read  FAILED" in output
         assert f"{chain.cell}.gds: no such file" in output
+    assert output.splitlines()[-1] == f"taper: {len(stack.table())} of {len(stack.table())} chains failed"
 
 
 def test_main_passes_and_fails_per_chain(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     chains = [stack.Chain("keel_test_good", "nmos", ("A", "B", "C"), 1.2, 0.85),
               stack.Chain("keel_test_bad", "nmos", ("A", "B", "C"), 1.2, 0.85)]
     monkeypatch.setattr(stack, "CHAINS", chains)
@@ -547,6 +666,8 @@ def test_main_refuses_a_stale_gds(tmp_path, monkeypatch, capsys):
     assert f"{CELL}.gds: older than keel/" in output
 
 
-def test_main_with_an_empty_table_fails(tmp_path, monkeypatch):
+def test_main_with_an_empty_table_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(stack, "CHAINS", [])
+    monkeypatch.setattr(stack, "UNTAPERED", [])
     assert check_taper.main([str(tmp_path)]) == 1
+    assert "holds no chains" in capsys.readouterr().out

@@ -175,6 +175,26 @@ def test_fill_class(tmp_path):
     assert list(pins(text)) == ["VDD", "VSS"]
 
 
+def test_flop_class(tmp_path):
+    text = lef.cell_lef(Cell().save(tmp_path), circuit(kind="flop"))
+    assert "  CLASS CORE ;" in text
+    assert list(pins(text)) == ["A", "Y", "VDD", "VSS"]
+
+
+def test_flip_flop(tmp_path):
+    from conftest import draw_gds
+    from keel.circuits import circuit as library
+
+    name = "keel_hv_dff_1"
+    text = lef.cell_lef(draw_gds(name, tmp_path / f"{name}.gds"), library(name))
+    assert "  CLASS CORE ;" in text and "  SIZE 12 BY 5.46 ;" in text
+    assert list(pins(text)) == ["D", "CLK", "Q", "VDD", "VSS"]
+    for port, direction in (("D", "INPUT"), ("CLK", "INPUT"), ("Q", "OUTPUT")):
+        assert f"PIN {port}\n    DIRECTION {direction} ;\n    USE SIGNAL ;" in text
+    assert obstructions(text)
+    assert set(re.findall(r"LAYER (\S+) ;", text)) == {"Metal1"}
+
+
 def test_split_rail_is_one_pin(tmp_path):
     cell = Cell()
     cell.metal["VDD"] = [box(0, 5.24, 0.9, 5.68), box(1.0, 5.24, 1.92, 5.68)]

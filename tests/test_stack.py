@@ -274,3 +274,62 @@ def test_variant_circuit_and_layout():
             circuit(name)
         with pytest.raises(KeyError):
             draw(name)
+
+
+# UNTAPERED CHAINS
+DFF = "keel_hv_dff_1"
+
+
+def test_keepers_are_untapered_chains_of_the_table():
+    keepers = [chain for chain in stack.table() if chain.cell == DFF]
+    assert [chain.name for chain in keepers] == [f"{DFF}.master.nmos", f"{DFF}.master.pmos",
+                                                 f"{DFF}.slave.nmos", f"{DFF}.slave.pmos"]
+    assert keepers == stack.chains(DFF)
+    for chain in keepers:
+        assert not chain.tapered and chain.alpha == 1.0
+        assert chain.widths() == [0.3, 0.3]
+    assert [chain.gates() for chain in keepers] == [["mb", "clkp"], ["mb", "clkn"], ["sb", "clkn"], ["sb", "clkp"]]
+    assert not any(chain.cell == DFF for chain in stack.CHAINS)
+
+
+def test_keepers_take_no_pick():
+    assert not any(cell == DFF for cell, _ in stack.picks())
+    with pytest.raises(KeyError, match="no chain"):
+        stack.variant(DFF, 0.9)
+    assert stack.chains(f"{DFF}_a090") == []
+    with pytest.raises(KeyError):
+        stack.chain(f"{DFF}_a090", "nmos", "master")
+
+
+def test_chain_of_a_cell_with_several_needs_its_part():
+    assert stack.chain(DFF, "pmos", "slave").inputs == ("clkp", "sb")
+    for part in (None, "nopart"):
+        with pytest.raises(KeyError, match=f"no chain {DFF}"):
+            stack.chain(DFF, "nmos", part)
+    with pytest.raises(KeyError):
+        stack.chain("keel_hv_nand3_1", "nmos", "master")
+
+
+@pytest.mark.parametrize("alpha", [0.999, 0.9])
+def test_untapered_chain_at_another_alpha_raises(alpha):
+    keeper = dataclasses.replace(stack.chain(DFF, "nmos", "master"), alpha=alpha)
+    with pytest.raises(ValueError, match="holds untapered"):
+        keeper.widths()
+
+
+def test_untapered_chain_under_the_narrowest_width_raises():
+    keeper = dataclasses.replace(stack.chain(DFF, "nmos", "master"), w0=0.295)
+    with pytest.raises(ValueError, match="under alpha_min"):
+        keeper.widths()
+
+
+def test_dff_schematic_keepers():
+    text = schematic(circuits()[DFF])
+    assert "* nmos chain master, untapered, widths from the rail: 0.3u 0.3u" in text
+    rows = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert len(rows) == 24
+    assert rows["XNMK0"][1:5] == ["mkn", "mb", "VSS", "VSS"] and rows["XNMK1"][1:4] == ["m", "clkp", "mkn"]
+    assert rows["XPMK0"][1:5] == ["mkp", "mb", "VDD", "VDD"] and rows["XPMK1"][1:4] == ["m", "clkn", "mkp"]
+    assert rows["XNSK0"][1:4] == ["skn", "sb", "VSS"] and rows["XNSK1"][1:4] == ["s", "clkn", "skn"]
+    assert rows["XPSK0"][1:4] == ["skp", "sb", "VDD"] and rows["XPSK1"][1:4] == ["s", "clkp", "skp"]
+    assert all(rows[name][6] == "w=0.3u" for name in rows if "K" in name[2:])

@@ -87,10 +87,16 @@ def width(cell, part, kind):
     return stack.single(f"{cell}.{part}", kind)
 
 
-def keeper(cell, kind, part):
-    """The keeper stack's gates from the held node to the rail, as the strips run."""
+def keeper(cell, kind, part, data, clock):
+    """The keeper stack's gates from the held node to the rail, as the strips run.
+
+    The wiring puts the data gate at the rail and the clock gate at the held node, so a table that
+    orders the stack otherwise is refused rather than drawn unlike its schematic."""
     chain = stack.chain(cell, kind, part)
-    return [Gate(name, value) for name, value in reversed(list(zip(chain.gates(), chain.widths())))]
+    if chain.gates() != [data, clock]:
+        raise ValueError(f"{chain.name}: the layout holds {data} at the rail and {clock} at the held node, "
+                         f"the width table gives {' '.join(chain.gates())} from the rail")
+    return [Gate(clock, chain.widths()[1]), Gate(data, chain.widths()[0])]
 
 
 def core_items(cell, kind):
@@ -101,9 +107,9 @@ def core_items(cell, kind):
     rail = "VSS" if kind == "nmos" else "VDD"
     first, second = ("clkn", "clkp") if kind == "nmos" else ("clkp", "clkn")
     return [Contact(rail), Gate("D", width(cell, "input", kind)), Contact("dn"),
-            Gate(first, width(cell, "pass", kind)), Contact("m"), *keeper(cell, kind, "master"), Contact(rail),
+            Gate(first, width(cell, "pass", kind)), Contact("m"), *keeper(cell, kind, "master", "mb", second), Contact(rail),
             Gate("m", width(cell, "latch", kind)), Contact("mb"),
-            Gate(second, width(cell, "pass", kind)), Contact("s"), *keeper(cell, kind, "slave"), Contact(rail),
+            Gate(second, width(cell, "pass", kind)), Contact("s"), *keeper(cell, kind, "slave", "sb", first), Contact(rail),
             Gate("s", width(cell, "latch", kind)), Contact("sb")]
 
 

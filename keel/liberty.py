@@ -8,7 +8,10 @@ from keel.characterise.grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWERS = ("rise_power", "fall_power")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+ARC_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "min_pulse_width")
 CHAINS = ("nmos", "pmos")
 DIGITS = 6
 
@@ -83,6 +86,17 @@ def lookup(name, template, slews, loads, values):
     ])
 
 
+def vector(name, template, axis, values):
+    """A table of one index."""
+    return Group(name, [template], attributes=[Attribute("index_1", [row(axis)]), Attribute("values", [row(values)])])
+
+
+def line(values, length, where):
+    if not isinstance(values, (list, tuple)) or len(values) != length:
+        raise ValueError(f"{where}: expected {length} values")
+    return [number(value, where) for value in values]
+
+
 def pg_pins():
     return [
         Group("pg_pin", ["VDD"], [Attribute("pg_type", "primary_power"), Attribute("voltage_name", "VDD")]),
@@ -94,7 +108,7 @@ def rails():
     return [Attribute("related_power_pin", "VDD"), Attribute("related_ground_pin", "VSS")]
 
 
-def input_pin(name, pin, record, slews):
+def input_pin(name, pin, record, slews, groups=()):
     where = f"{name} pin {pin}"
     rise = number(field(record, "rise_capacitance", where), f"{where} rise_capacitance")
     fall = number(field(record, "fall_capacitance", where), f"{where} fall_capacitance")
@@ -103,12 +117,13 @@ def input_pin(name, pin, record, slews):
             raise ValueError(f"{where}: capacitance {value} is not positive")
     return Group("pin", [pin], [
         Attribute("direction", "input"),
+        *([Attribute("clock", "true")] if record.get("clock") else []),
         Attribute("capacitance", rounded((rise + fall) / 2)),
         Attribute("rise_capacitance", rounded(rise)),
         Attribute("fall_capacitance", rounded(fall)),
         Attribute("max_transition", rounded(slews[-1])),
         *rails(),
-    ])
+    ], list(groups))
 
 
 def output_capacitances(name, record, outputs):
@@ -132,17 +147,83 @@ def arc_groups(name, arc, slews, loads, templates):
     sense = field(arc, "sense", where)
     if sense not in SENSES:
         raise ValueError(f"{where}: timing sense {sense!r} is not one of {', '.join(SENSES)}")
+    kind = arc.get("type", "combinational")
+    if kind not in ARC_TYPES:
+        raise ValueError(f"{where}: timing type {kind!r} is not one of {', '.join(ARC_TYPES)}")
     related = EscapedString(arc["related"])
     timing = Group("timing", [], [
         Attribute("related_pin", related),
         Attribute("timing_sense", sense),
-        Attribute("timing_type", "combinational"),
-    ], [lookup(table, templates[0], slews, loads,
+        Attribute("timing_type", kind),
+    ], [lookup(table, templates["delay"], slews, loads,
                grid(field(arc, table, where), len(slews), len(loads), f"{where} {table}")) for table in DELAYS])
     power = Group("internal_power", [], [Attribute("related_pin", related)], [
-        lookup(table, templates[1], slews, loads,
+        lookup(table, templates["power"], slews, loads,
                grid(field(arc, table, where), len(slews), len(loads), f"{where} {table}")) for table in POWERS])
     return timing, power
+
+
+def constraint_groups(name, record, inputs, templates):
+    """Setup, hold and pulse-width timing groups of a flop by constrained pin."""
+    slews = field(record, "constraint_slews_ns", name)
+    slews = index({"constraint_slews_ns": slews}, "constraint_slews_ns")
+    found = {pin: [] for pin in inputs}
+    seen = set()
+    for entry in record.get("constraints", []):
+        pin, related, kind = (field(entry, key, f"{name} constraint") for key in ("pin", "related", "type"))
+        where = f"{name} {kind} of {pin} against {related}"
+        if kind not in CONSTRAINT_TYPES:
+            raise ValueError(f"{where}: timing type {kind!r} is not one of {', '.join(CONSTRAINT_TYPES)}")
+        if pin not in inputs or related not in inputs:
+            raise ValueError(f"{where}: {pin} and {related} must both be inputs")
+        if (pin, kind) in seen:
+            raise ValueError(f"{where}: given twice")
+        seen.add((pin, kind))
+        if kind == "min_pulse_width":
+            if pin != related:
+                raise ValueError(f"{where}: a pulse width is related to its own pin")
+            tables = [vector(table, templates["pulse"], slews,
+                             line(field(entry, table, where), len(slews), f"{where} {table}")) for table in CONSTRAINTS]
+        else:
+            tables = [lookup(table, templates["constraint"], slews, slews,
+                             grid(field(entry, table, where), len(slews), len(slews), f"{where} {table}"))
+                      for table in CONSTRAINTS]
+        found[pin].append(Group("timing", [], [
+            Attribute("related_pin", EscapedString(related)),
+            Attribute("timing_type", kind),
+        ], tables))
+    return found
+
+
+def pin_powers(name, record, inputs, slews, template):
+    """Internal energy of input pins, each table over the pin's own slew, by pin."""
+    found = {pin: [] for pin in inputs}
+    for entry in record.get("internal_power", []):
+        pin = field(entry, "pin", f"{name} internal_power")
+        when = entry.get("when") or ""
+        where = f"{name} pin {pin} internal_power {when!r}"
+        if pin not in inputs:
+            raise ValueError(f"{where}: {pin} is not an input")
+        tables = [vector(table, template, slews, line(field(entry, table, where), len(slews), f"{where} {table}"))
+                  for table in POWERS]
+        found[pin].append(Group("internal_power", [], [Attribute("when", EscapedString(when))] if when else [], tables))
+    return found
+
+
+def flop_group(name, record, inputs, outputs):
+    """The ff group of a flop, whose state is named by its one output's function."""
+    state = field(record, "state", name)
+    next_state = field(state, "next_state", f"{name} state")
+    clocked_on = field(state, "clocked_on", f"{name} state")
+    for pin in (next_state, clocked_on):
+        if pin not in inputs:
+            raise ValueError(f"{name}: the ff group names {pin}, which is not an input")
+    if list(outputs.values()) != ["IQ"]:
+        raise ValueError(f"{name}: a flop's output must have the function IQ, not {list(outputs.values())}")
+    return Group("ff", ["IQ", "IQN"], [
+        Attribute("clocked_on", EscapedString(clocked_on)),
+        Attribute("next_state", EscapedString(next_state)),
+    ])
 
 
 def cell(record, slews, loads, templates):
@@ -196,17 +277,24 @@ def cell(record, slews, loads, templates):
         timing, power = arc_groups(name, arc, slews, loads, templates)
         timings[output].append(timing)
         powers[output].append(power)
-    # A cell with inputs and no output (an antenna diode) has no arc.
+    # FLOP
+    flop = "state" in record
+    constraints = constraint_groups(name, record, inputs, templates) if flop else {pin: [] for pin in inputs}
+    powers_in = pin_powers(name, record, inputs, slews, templates["passive"]) if flop else {pin: [] for pin in inputs}
+    if not flop and (record.get("constraints") or record.get("internal_power")):
+        raise ValueError(f"{name}: constraints or input energy without a state")
+
+    # A cell with inputs and no output (an antenna diode) has no arc, and the data pin of a flop has constraints.
     if inputs and outputs:
         for pin in outputs:
             if not timings[pin]:
                 raise ValueError(f"{name}: no arc ends at output {pin}")
         for pin in inputs:
-            if not any(related == pin for related, _ in seen):
+            if not any(related == pin for related, _ in seen) and not constraints[pin]:
                 raise ValueError(f"{name}: no arc starts at input {pin}")
 
     # PINS
-    pins = [input_pin(name, pin, inputs[pin], slews) for pin in inputs]
+    pins = [input_pin(name, pin, inputs[pin], slews, constraints[pin] + powers_in[pin]) for pin in inputs]
     held = output_capacitances(name, record, outputs)
     for pin, function in outputs.items():
         if not isinstance(function, str) or not function.strip():
@@ -219,7 +307,10 @@ def cell(record, slews, loads, templates):
             *rails(),
         ], timings[pin] + powers[pin]))
 
-    return Group("cell", [name], attributes, [group for _, group in leakage] + pg_pins() + pins)
+    groups = [group for _, group in leakage] + pg_pins() + pins
+    if flop:
+        groups.append(flop_group(name, record, inputs, outputs))
+    return Group("cell", [name], attributes, groups)
 
 
 def library(results):
@@ -235,8 +326,15 @@ def library(results):
         raise ValueError(f"{name}: vdd {vdd} is not positive")
 
     size = f"{len(slews)}x{len(loads)}"
-    templates = (f"keel_delay_{size}", f"keel_power_{size}")
+    templates = {"delay": f"keel_delay_{size}", "power": f"keel_power_{size}", "passive": f"keel_passive_{len(slews)}"}
     records = field(results, "cells", name)
+    flops = [record for record in records if isinstance(record, dict) and "state" in record]
+    constraint_slews = sorted({tuple(index(record, "constraint_slews_ns")) for record in flops})
+    if len(constraint_slews) > 1:
+        raise ValueError(f"{name}: the flops' constraint tables have different indices")
+    if constraint_slews:
+        count = len(constraint_slews[0])
+        templates.update(constraint=f"keel_constraint_{count}x{count}", pulse=f"keel_pulse_{count}")
     names = [field(record, "name", "cell") for record in records]
     repeated = sorted({item for item in names if names.count(item) > 1})
     if repeated:
@@ -282,17 +380,32 @@ def library(results):
             Attribute("voltage", rounded(vdd)),
             Attribute("temperature", rounded(temperature)),
         ]),
-        Group("lu_table_template", [templates[0]], [
+        Group("lu_table_template", [templates["delay"]], [
             Attribute("variable_1", "input_net_transition"),
             Attribute("variable_2", "total_output_net_capacitance"),
             *axes,
         ]),
-        Group("power_lut_template", [templates[1]], [
+        Group("power_lut_template", [templates["power"]], [
             Attribute("variable_1", "input_transition_time"),
             Attribute("variable_2", "total_output_net_capacitance"),
             *axes,
         ]),
     ]
+    if constraint_slews:
+        axis = [Attribute("index_1", [row(constraint_slews[0])])]
+        groups += [
+            Group("lu_table_template", [templates["constraint"]], [
+                Attribute("variable_1", "constrained_pin_transition"),
+                Attribute("variable_2", "related_pin_transition"),
+                *axis, Attribute("index_2", [row(constraint_slews[0])]),
+            ]),
+            Group("lu_table_template", [templates["pulse"]], [
+                Attribute("variable_1", "constrained_pin_transition"), *axis,
+            ]),
+            Group("power_lut_template", [templates["passive"]], [
+                Attribute("variable_1", "input_transition_time"), axes[0],
+            ]),
+        ]
     defines = [Define(f"keel_{chain}_alpha", "cell", "float") for chain in CHAINS]
     return Group("library", [name], attributes, groups + cells, defines)
 
@@ -428,3 +541,68 @@ def table(group, cell, related_pin, output_pin, name):
     if len(values) != len(axes[0]) or any(len(line) != len(axes[1]) for line in values):
         raise ValueError(f"{where}: values do not match the {len(axes[0])}x{len(axes[1])} index")
     return axes[0], axes[1], values
+
+
+def constraint(group, cell, pin, related_pin, timing_type, name):
+    """Index 1, index 2 (None for a table of one index) and values (a list of rows) of one constraint
+    table of pin against related_pin."""
+    if name not in CONSTRAINTS:
+        raise ValueError(f"no constraint table {name!r}, expected one of {', '.join(CONSTRAINTS)}")
+    where = f"{cell} {pin} {timing_type} against {related_pin} {name}"
+    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
+    if len(cells) != 1:
+        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
+    pins = [found for found in cells[0].get_groups("pin") if plain(found.args[0]) == pin]
+    if len(pins) != 1:
+        raise LookupError(f"{cell}: {'no' if not pins else len(pins)} pins {pin}")
+    arcs = [found for found in pins[0].get_groups("timing")
+            if plain(single(found, "related_pin", where)) == related_pin
+            and plain(single(found, "timing_type", where)) == timing_type]
+    if len(arcs) != 1:
+        raise LookupError(f"{where}: {'no' if not arcs else len(arcs)} timing groups")
+    tables = arcs[0].get_groups(name)
+    if len(tables) != 1:
+        raise LookupError(f"{where}: {'no' if not tables else len(tables)} tables")
+    found = tables[0]
+    templates = [template for template in group.get_groups("lu_table_template")
+                 if found.args and template.args[0] == found.args[0]]
+    axes = []
+    for key in ("index_1", "index_2"):
+        source = found if key in found else next((template for template in templates if key in template), None)
+        if source is None:
+            if key == "index_1":
+                raise LookupError(f"{where}: no index_1")
+            axes.append(None)
+            continue
+        items = single(source, key, where)
+        items = items if isinstance(items, list) else [items]
+        axis = numbers(", ".join(str(plain(item)) for item in items), f"{where} {key}")[0]
+        for before, after in zip(axis, axis[1:]):
+            if after <= before:
+                raise ValueError(f"{where} {key}: not strictly rising ({before} then {after})")
+        axes.append(axis)
+    if "values" not in found:
+        raise LookupError(f"{where}: no values")
+    values = numbers(single(found, "values", where), f"{where} values")
+    rows = len(axes[0]) if axes[1] is not None else 1
+    columns = len(axes[1]) if axes[1] is not None else len(axes[0])
+    if len(values) != rows or any(len(line) != columns for line in values):
+        raise ValueError(f"{where}: values do not match the index")
+    return axes[0], axes[1], values
+
+
+def state(group, cell):
+    """next_state and clocked_on of a cell's ff group."""
+    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
+    if len(cells) != 1:
+        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
+    flops = cells[0].get_groups("ff")
+    if len(flops) != 1:
+        raise LookupError(f"{cell}: {'no' if not flops else len(flops)} ff groups")
+    found = {}
+    for key in ("next_state", "clocked_on"):
+        value = single(flops[0], key, f"{cell} ff")
+        if value is None:
+            raise LookupError(f"{cell}: the ff group has no {key}")
+        found[key] = str(plain(value))
+    return found

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from keel import config, layers, stack
 from keel.circuits import Diode, circuits
-from keel.characterise import deck, grid, logic
+from keel.characterise import deck, flop, grid, logic
 from keel.characterise.run import (SETTLED, Job, JobError, parse_arc, parse_leakage, parse_pins, parse_sweep,
                                    run_jobs)
 
@@ -100,6 +100,12 @@ class Plan:
 
     def add(self, corner, name, circuit):
         path, port_list = self.netlist(name)
+        if circuit.kind == "flop":
+            for job_name, text, tag in flop.jobs(corner, name, path, port_list, self.slews, self.loads):
+                job = Job(job_name, text, "flop")
+                job.flop = (name, tag, corner)
+                self.jobs.append(job)
+            return
         diodes = any(isinstance(device, Diode) for device in circuit.devices)
         for output, text in circuit.function.items():
             for pin in circuit.inputs:
@@ -219,6 +225,13 @@ def results(plan, texts, corner):
     cells = []
     for name, circuit in plan.circuits.items():
         chains = {chain.kind: chain.alpha for chain in stack.CHAINS if chain.cell == name}
+        if circuit.kind == "flop":
+            tagged = {job.name: job.flop[1] for job in plan.jobs
+                      if job.kind == "flop" and job.flop[0] == name and job.flop[2] is corner}
+            cells.append({"name": name, "area": plan.areas[name], "alpha": chains, "outputs": dict(circuit.function),
+                          "state": dict(circuit.state),
+                          **flop.results(name, tagged, texts, corner, plan.slews, plan.loads, LEAKAGE_FLOOR_NW)})
+            continue
         entry = {"name": name, "area": plan.areas[name], "alpha": chains,
                  "inputs": {pin: {} for pin in circuit.inputs}, "outputs": dict(circuit.function),
                  "arcs": [], "leakage": []}
@@ -296,6 +309,12 @@ def main(argv=None):
         (options.build / "lib").mkdir(parents=True, exist_ok=True)
         liberty.write(data, options.build / "lib" / f"keel_hv_{corner['name']}.lib")
         print(f"{corner['name']}: {len(data['cells'])} cells written to {options.build / 'lib'}/keel_hv_{corner['name']}.lib")
+    for name, circuit in plan.circuits.items():
+        if circuit.kind == "flop":
+            for corner in plan.corners:
+                mine = [job for job in plan.jobs if job.kind == "flop" and job.flop[0] == name and job.flop[2] is corner]
+                print(f"{corner['name']}: {name}: {len(mine)} ngspice jobs, ngspice CPU "
+                      f"{sum(job.cpu_seconds for job in mine):.1f} s")
     cpu = sum(job.cpu_seconds for job in plan.jobs)
     print(f"characterise: {len(plan.jobs)} ngspice jobs on {options.workers} workers, wall {wall:.1f} s, "
           f"ngspice CPU {cpu:.1f} s, core use {100 * cpu / (wall * options.workers):.0f} %")

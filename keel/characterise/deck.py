@@ -62,11 +62,13 @@ def first_step_ns(slew):
     return min(max(slew * RAMP_PER_SLEW / STEPS_PER_RAMP, SHORTEST_STEP_NS), LONGEST_STEP_NS)
 
 
-def transition(name, node_name, vdd, rises):
-    """meas line of the 20 % to 80 % transition of one output edge."""
+def transition(name, node_name, vdd, rises, after_ns=None):
+    """meas line of the 20 % to 80 % transition of one output edge, the first one after after_ns if given."""
     first, second = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if rises else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
     sense = "rise" if rises else "fall"
-    return f"meas tran {name} trig v({node_name}) val={first:g} {sense}=1 targ v({node_name}) val={second:g} {sense}=1"
+    delay = "" if after_ns is None else f" td={ps(after_ns)}"
+    return (f"meas tran {name} trig v({node_name}) val={first:g} {sense}=1{delay} "
+            f"targ v({node_name}) val={second:g} {sense}=1{delay}")
 
 
 def stepped_transient(node_name, vdd, slew, stop_ns):

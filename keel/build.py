@@ -15,6 +15,8 @@ def cells(build, names):
     for name in names:
         component = draw(name)
         component.write_gds(gds / f"{name}.gds", with_metadata=False)
+        # gdsfactory refuses a second cell of one name, so the drawn cell is freed for a later draw.
+        component.delete()
     netlist.write(build / "schematic", names)
     lef.write(gds, build / "lef", names)
 

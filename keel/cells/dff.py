@@ -5,19 +5,21 @@ from keel.template import TEMPLATE as T, snap
 
 SITES = 25
 STRIP_SPACE = 0.21       # Act.b
-EDGE_MARGIN = 0.155      # NMOS Activ to the side edges, so that pSD, cut at the edge, encloses the PMOS Activ by pSD.c (0.18)
+EDGE_MARGIN = 0.155      # NMOS Activ to a side edge, which leaves pSD.c (0.18) to the narrower PMOS strip
 SLACK = 1e-9
 
 # WIRING TRACKS
 # Horizontal Metal1 between the device bands, by the bottom edge of each wire. The first lies one Metal1
-# space above the contact straps of a 0.50 um NMOS and the last one space below those of a 1.10 um PMOS,
-# and a pad on the first or last track sits over a keeper gate, which leaves Cnt.f (0.14 um) to its Activ.
+# space above the contact straps of a 0.50 um NMOS, and the last ends 0.24 um under those of a 1.10 um
+# PMOS. A pad on the first track sits only over a keeper gate, whose Activ ends 0.20 um lower than its
+# neighbours', so that the cut keeps Cnt.f (0.14 um).
 FIRST_TRACK = 0.92
 TRACK_PITCH = snap(T.metal1_width + T.metal1_space)
 LOW_KEEP, LOW_NODE, LOW_CLKN, LOW_CLKP, MIDDLE, HIGH_CLKN, HIGH_CLKP, HIGH_NODE, HIGH_KEEP = range(9)
 
-# A gate pair on one net joins its two halves here, clear of the split clock gates next to it, whose
-# NMOS halves end at the LOW_CLKP pads and PMOS halves at the HIGH_CLKN pads.
+# A gate pair on one net joins its two halves here. Next to a split clock gate that ends at the LOW_CLKN
+# and HIGH_CLKP pads the joint may widen freely, and next to one that ends at the LOW_CLKP and HIGH_CLKN
+# pads it lies level with that poly, which centring each PMOS strip on its NMOS strip keeps clear.
 JOINT = (2.05, 2.20)
 DN_JOG = MIDDLE
 
@@ -50,13 +52,11 @@ def drop(sheet, contact, kind, track):
         sheet.box(layers.METAL1, x0, y0, x1, max(y1, top(track)))
     else:
         sheet.box(layers.METAL1, x0, min(y0, bottom(track)), x1, y1)
-    return contact.x0
 
 
-def pad(sheet, gate, track=None, y=None):
+def pad(sheet, gate, track):
     """Poly pad on a gate's column with its Metal1, centred on a track. Returns the Metal1 box."""
-    y = centre(track) if y is None else y
-    cut = poly_pad(sheet, gate.centre, y)
+    cut = poly_pad(sheet, gate.centre, centre(track))
     box = (snap(cut[0] - T.metal1_endcap), cut[1], snap(cut[2] + T.metal1_endcap), cut[3])
     sheet.box(layers.METAL1, *box)
     return box
@@ -107,9 +107,11 @@ def core_items(cell, kind):
     rail = "VSS" if kind == "nmos" else "VDD"
     first, second = ("clkn", "clkp") if kind == "nmos" else ("clkp", "clkn")
     return [Contact(rail), Gate("D", width(cell, "input", kind)), Contact("dn"),
-            Gate(first, width(cell, "pass", kind)), Contact("m"), *keeper(cell, kind, "master", "mb", second), Contact(rail),
+            Gate(first, width(cell, "pass", kind)), Contact("m"),
+            *keeper(cell, kind, "master", "mb", second), Contact(rail),
             Gate("m", width(cell, "latch", kind)), Contact("mb"),
-            Gate(second, width(cell, "pass", kind)), Contact("s"), *keeper(cell, kind, "slave", "sb", first), Contact(rail),
+            Gate(second, width(cell, "pass", kind)), Contact("s"),
+            *keeper(cell, kind, "slave", "sb", first), Contact(rail),
             Gate("s", width(cell, "latch", kind)), Contact("sb")]
 
 
@@ -129,10 +131,9 @@ def place(sheet, left, lower, upper):
     span = strip_span("nmos", lower, T.nmos_length) - strip_span("pmos", upper, T.pmos_length)
     right = strip(sheet, "nmos", left, lower, T.nmos_length)
     strip(sheet, "pmos", snap(left + span / 2), upper, T.pmos_length)
-    for items, kind in ((lower, "nmos"), (upper, "pmos")):
-        for item in items:
-            if isinstance(item, Contact) and item.net in ("VSS", "VDD"):
-                rail_strip(sheet, item, item.net)
+    for item in contacts(lower) + contacts(upper):
+        if item.net in ("VSS", "VDD"):
+            rail_strip(sheet, item, item.net)
     return right
 
 
@@ -142,10 +143,6 @@ def gates(items):
 
 def contacts(items):
     return [item for item in items if isinstance(item, Contact)]
-
-
-def track_near(sheet, x):
-    return min(T.metal2_tracks(sheet.width), key=lambda track: abs(track - x))
 
 
 def dff(cell, sites=SITES):
@@ -190,9 +187,8 @@ def dff(cell, sites=SITES):
     # GATE POLY
     for index in (d_gate, mk0, m0, sk0, s0):
         shared_column(sheet, lower[index], upper[index])
-    for lone_gates in ((t0, LOW_CLKN, HIGH_CLKP), (mk1, LOW_CLKP, HIGH_CLKN),
-                       (t1, LOW_CLKP, HIGH_CLKN), (sk1, LOW_CLKN, HIGH_CLKP)):
-        index, low_track, high_track = lone_gates
+    for index, low_track, high_track in ((t0, LOW_CLKN, HIGH_CLKP), (mk1, LOW_CLKP, HIGH_CLKN),
+                                         (t1, LOW_CLKP, HIGH_CLKN), (sk1, LOW_CLKN, HIGH_CLKP)):
         lone_column(sheet, lower[index], "nmos", pad_reach("nmos", low_track))
         lone_column(sheet, upper[index], "pmos", pad_reach("pmos", high_track))
     for pair in zip(clock_lower, clock_upper):
@@ -205,7 +201,7 @@ def dff(cell, sites=SITES):
     drop(sheet, high_dn, "pmos", DN_JOG)
     wire(sheet, DN_JOG, low_dn.x0, high_dn.x0 + T.cont)
 
-    # M AND MB: drains to the latch inverter's and the keeper's data gate on both bands
+    # STORED NODES: m and s to the latch inverters' gates, mb and sb to the keepers' data gates, on both bands
     for node, gate, kind, track in ((m, m0, "nmos", LOW_NODE), (m, m0, "pmos", HIGH_NODE),
                                     (s, s0, "nmos", LOW_NODE), (s, s0, "pmos", HIGH_NODE),
                                     (mb, mk0, "nmos", LOW_KEEP), (mb, mk0, "pmos", HIGH_KEEP),
@@ -259,7 +255,7 @@ def dff(cell, sites=SITES):
     sheet.pin("CLK", (snap(clk_track - VIA_HALF), CLK_BAR[0], snap(clk_track + VIA_HALF), CLK_BAR[1]),
               (snap(cut[0] - T.metal1_endcap), cut[1], snap(cut[2] + T.metal1_endcap), cut[3]))
     drains = out_low[1], out_high[1]
-    q_track = max(track for track in tracks if track - VIA_HALF >= out_lower[0].x1 + T.cont_to_gate - SLACK)
+    q_track = min(track for track in tracks if track - VIA_HALF >= out_lower[0].x1 + T.cont_to_gate - SLACK)
     sheet.pin("Q", (snap(min([drain.x0 for drain in drains] + [q_track - VIA_HALF])), drains[0].metal[1],
                     snap(max([drain.x0 + T.cont for drain in drains] + [q_track + VIA_HALF])), drains[1].metal[3]))
 

@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import pathlib
 import random
 
 import klayout.db as db
@@ -525,6 +526,11 @@ def test_untapered_report_line(tmp_path):
     line, failures = check_taper.check(tmp_path, KEEPER)
     assert failures == [] or all("older than" in failure for failure in failures)
     assert line.startswith(f"{CELL}.keeper.nmos  untapered  widths from VSS: 0.300 0.300 um  pins B A")
+
+
+def test_net_texts_are_the_kits_text_layer():
+    kit = layers.read_lyp(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp")
+    assert layers.mismatches({"TEXT.drawing": stack.NET_TEXT}, kit) == []
 
 
 def test_keepers_are_in_the_table():

@@ -163,10 +163,16 @@ def arc_groups(name, arc, slews, loads, templates):
     return timing, power
 
 
+def constraint_index(record):
+    """The slews (ns) of a flop's constraint tables, by which both their indices run."""
+    name = field(record, "name", "cell")
+    key = f"{name} constraint_slews_ns"
+    return index({key: field(record, "constraint_slews_ns", name)}, key)
+
+
 def constraint_groups(name, record, inputs, templates):
     """Setup, hold and pulse-width timing groups of a flop by constrained pin."""
-    slews = field(record, "constraint_slews_ns", name)
-    slews = index({"constraint_slews_ns": slews}, "constraint_slews_ns")
+    slews = constraint_index(record)
     found = {pin: [] for pin in inputs}
     seen = set()
     for entry in record.get("constraints", []):
@@ -329,7 +335,7 @@ def library(results):
     templates = {"delay": f"keel_delay_{size}", "power": f"keel_power_{size}", "passive": f"keel_passive_{len(slews)}"}
     records = field(results, "cells", name)
     flops = [record for record in records if isinstance(record, dict) and "state" in record]
-    constraint_slews = sorted({tuple(index(record, "constraint_slews_ns")) for record in flops})
+    constraint_slews = sorted({tuple(constraint_index(record)) for record in flops})
     if len(constraint_slews) > 1:
         raise ValueError(f"{name}: the flops' constraint tables have different indices")
     if constraint_slews:

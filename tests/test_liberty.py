@@ -1,9 +1,11 @@
 import copy
 import math
 import re
+import subprocess
 
 import pytest
 
+from conftest import tool
 from keel import liberty
 
 SLEWS = [0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0]
@@ -377,3 +379,157 @@ def test_unit_refused(tmp_path, written, line, message):
 ])
 def test_unit_accepted(tmp_path, written, line):
     assert liberty.read(with_line(tmp_path, written, line)).group_name == "library"
+
+
+# FLOPS
+
+INDEX = [0.005, 0.3, 3.0]
+
+
+def constraint_table(offset):
+    return [[offset + 0.0123457 * row - 0.0234567 * column for column in range(3)] for row in range(3)]
+
+
+def flop_record():
+    """A keel_hv_dff_1 record with made-up figures, each table its own."""
+    power = [0.1 + 0.01 * number for number in range(len(SLEWS))]
+    return {
+        "name": "keel_hv_dff_1", "area": 65.52, "alpha": {}, "outputs": {"Q": "IQ"},
+        "state": {"next_state": "D", "clocked_on": "CLK"},
+        "inputs": {"D": {"rise_capacitance": 0.0035, "fall_capacitance": 0.0036},
+                   "CLK": {"rise_capacitance": 0.0038, "fall_capacitance": 0.0039, "clock": True}},
+        "arcs": [{**arc("CLK", 20, "Q"), "sense": "non_unate", "type": "rising_edge"}],
+        "constraints": [
+            {"pin": "D", "related": "CLK", "type": "setup_rising",
+             "rise_constraint": constraint_table(0.05), "fall_constraint": constraint_table(-0.05)},
+            {"pin": "D", "related": "CLK", "type": "hold_rising",
+             "rise_constraint": constraint_table(0.01), "fall_constraint": constraint_table(0.11)},
+            {"pin": "CLK", "related": "CLK", "type": "min_pulse_width",
+             "rise_constraint": [0.24, 0.34, 0.72], "fall_constraint": [0.25, 0.37, 1.07]},
+        ],
+        "constraint_slews_ns": list(INDEX),
+        "internal_power": [
+            {"pin": "CLK", "when": "", "rise_power": power, "fall_power": [value + 0.05 for value in power]},
+            {"pin": "D", "when": "!CLK", "rise_power": [value / 2 for value in power], "fall_power": power},
+            {"pin": "D", "when": "CLK", "rise_power": [-0.005] + power[1:], "fall_power": power},
+        ],
+        "leakage": [{"when": f"{'' if clk else '!'}CLK & {'' if d else '!'}D & {'' if q else '!'}Q",
+                     "value": 0.003 + 0.0001 * (4 * clk + 2 * d + q)}
+                    for clk in (0, 1) for d in (0, 1) for q in (0, 1)],
+    }
+
+
+def flop_results():
+    source = results()
+    source["cells"] = [source["cells"][0], flop_record()]
+    return source
+
+
+def test_flop_round_trip(tmp_path):
+    library = liberty.read(liberty.write(flop_results(), tmp_path / "keel_hv_tt.lib"))
+    assert liberty.state(library, "keel_hv_dff_1") == {"next_state": "D", "clocked_on": "CLK"}
+    cell = library.get_group("cell", "keel_hv_dff_1")
+    (flop,) = cell.get_groups("ff")
+    assert [liberty.plain(name) for name in flop.args] == ["IQ", "IQN"]
+    assert liberty.plain(cell.get_group("pin", "Q")["function"]) == "IQ"
+    assert cell.get_group("pin", "CLK")["clock"] == "true"
+    assert "clock" not in cell.get_group("pin", "D")
+    assert len(cell.get_groups("leakage_power")) == 8
+
+    timing = cell.get_group("pin", "Q").get_group("timing")
+    assert timing["timing_type"] == "rising_edge" and timing["timing_sense"] == "non_unate"
+    for name in TABLES:
+        slews, loads, values = liberty.table(library, "keel_hv_dff_1", "CLK", "Q", name)
+        assert slews == SLEWS and loads == LOADS
+        assert sum(values, []) == pytest.approx(sum(flop_record()["arcs"][0][name], []), rel=1e-5)
+
+    record = flop_record()
+    for entry in record["constraints"]:
+        for name in liberty.CONSTRAINTS:
+            first, second, values = liberty.constraint(library, "keel_hv_dff_1", entry["pin"], entry["related"],
+                                                       entry["type"], name)
+            assert first == INDEX
+            if entry["type"] == "min_pulse_width":
+                assert second is None and values == [pytest.approx(entry[name], rel=1e-5)]
+            else:
+                assert second == INDEX
+                assert sum(values, []) == pytest.approx(sum(entry[name], []), rel=1e-5)
+
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert templates["keel_constraint_3x3"]["variable_1"] == "constrained_pin_transition"
+    assert templates["keel_constraint_3x3"]["variable_2"] == "related_pin_transition"
+    assert "variable_2" not in templates["keel_pulse_3"]
+
+    powers = cell.get_group("pin", "D").get_groups("internal_power")
+    assert [liberty.plain(group["when"]) for group in powers] == ["!CLK", "CLK"]
+    assert "related_pin" not in powers[0]
+    clock = cell.get_group("pin", "CLK").get_groups("internal_power")
+    assert len(clock) == 1 and "when" not in clock[0]
+    assert clock[0].get_group("rise_power").args == [f"keel_passive_{len(SLEWS)}"]
+
+
+def test_library_without_flops_has_no_constraint_templates(tmp_path):
+    text = liberty.write(results(), tmp_path / "keel_hv_tt.lib").read_text()
+    assert "keel_constraint" not in text and "keel_pulse" not in text and "keel_passive" not in text
+    assert "ff (" not in text
+
+
+def test_flop_library_read_by_opensta_and_yosys(tmp_path):
+    path = liberty.write(flop_results(), tmp_path / "keel_hv_tt.lib")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell keel_hv_tt/keel_hv_dff_1\nexit\n")
+    sta = subprocess.run([tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = sta.stdout + sta.stderr
+    assert sta.returncode == 0 and "warning" not in output.lower() and "error" not in output.lower(), output
+    for arc in ("setup", "hold", "width", "Reg Clk to Q"):
+        assert arc in output, output
+    yosys = subprocess.run([tool("yosys"), "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                           timeout=60)
+    assert yosys.returncode == 0 and "warning" not in (yosys.stdout + yosys.stderr).lower(), yosys.stderr
+
+
+FLOP = ("cells", 1)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (change((*FLOP, "constraints", 0, "rise_constraint"), lambda table: table[:2]), r"rise_constraint: table is 2x3"),
+    (change((*FLOP, "constraints", 2, "fall_constraint"), lambda values: values[:2]), r"expected 3 values"),
+    (change((*FLOP, "constraints", 1, "type"), "hold_falling"), r"timing type 'hold_falling' is not one of"),
+    (change((*FLOP, "constraints", 1, "type"), "setup_rising"), r"setup_rising of D against CLK: given twice"),
+    (change((*FLOP, "constraints", 2, "related"), "D"), r"a pulse width is related to its own pin"),
+    (change((*FLOP, "constraints", 0, "related"), "Q"), r"D and Q must both be inputs"),
+    (change((*FLOP, "constraint_slews_ns"), [0.3, 0.005, 3.0]), r"not strictly ascending"),
+    (change((*FLOP, "constraint_slews_ns"), delete=True), r"keel_hv_dff_1: no constraint_slews_ns"),
+    (change((*FLOP, "state", "clocked_on"), "CK"), r"the ff group names CK, which is not an input"),
+    (change((*FLOP, "outputs", "Q"), "D"), r"a flop's output must have the function IQ"),
+    (change((*FLOP, "internal_power", 1, "pin"), "Q"), r"Q is not an input"),
+    (change((*FLOP, "internal_power", 0, "rise_power"), lambda values: values[:-1]), r"expected 7 values"),
+    (change((*FLOP, "arcs", 0, "type"), "falling_edge"), r"timing type 'falling_edge' is not one of"),
+    (change((*FLOP, "constraints"), lambda found: found[2:]), r"no arc starts at input D"),
+    (change((*NAND, "internal_power"), [{"pin": "A", "when": "", "rise_power": [0.1] * 7, "fall_power": [0.1] * 7}]),
+     r"keel_hv_nand3_1: constraints or input energy without a state"),
+])
+def test_flop_refused(tmp_path, edit, message):
+    source = copy.deepcopy(flop_results())
+    edit(source)
+    path = tmp_path / "keel_hv_tt.lib"
+    with pytest.raises(ValueError, match=message):
+        liberty.write(source, path)
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("pin, related, kind, name, message", [
+    ("D", "CLK", "setup_falling", "rise_constraint", "no timing groups"),
+    ("Q", "CLK", "setup_rising", "rise_constraint", "no timing groups"),
+    ("D", "CLK", "setup_rising", "rise_power", "no constraint table 'rise_power'"),
+])
+def test_constraint_lookup_missing(tmp_path, pin, related, kind, name, message):
+    library = liberty.read(liberty.write(flop_results(), tmp_path / "keel_hv_tt.lib"))
+    with pytest.raises((LookupError, ValueError), match=message):
+        liberty.constraint(library, "keel_hv_dff_1", pin, related, kind, name)
+
+
+def test_state_of_a_cell_without_ff_fails(tmp_path):
+    library = liberty.read(liberty.write(flop_results(), tmp_path / "keel_hv_tt.lib"))
+    with pytest.raises(LookupError, match="keel_hv_nand3_1: no ff groups"):
+        liberty.state(library, "keel_hv_nand3_1")

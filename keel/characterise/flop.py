@@ -628,6 +628,11 @@ def jobs(corner, cell, netlist, port_list, slews, loads):
     return found
 
 
+def wider(rise, fall):
+    """At each CLK slew the wider of the pulses that store a 1 and a 0, since a pulse must store either."""
+    return [max(first, second) for first, second in zip(rise, fall)]
+
+
 def results(cell, tagged, texts, corner, slews, loads, leakage_floor_nw):
     """The record of a flop at one corner for keel/liberty.py, from the logs of its jobs.
 
@@ -690,11 +695,10 @@ def results(cell, tagged, texts, corner, slews, loads, leakage_floor_nw):
                 raise JobError(f"{corner['name']}/{cell}: the {kind} {edge} table is incomplete")
     pulses = {}
     for kind in ("high", "low"):
-        row = [[values[kind][edge][0][j] for edge in ("rise", "fall")] for j in range(size)]
-        if any(value is None for pair in row for value in pair):
+        rise, fall = (values[kind][edge][0] for edge in ("rise", "fall"))
+        if None in rise + fall:
             raise JobError(f"{corner['name']}/{cell}: the {kind} pulse widths are incomplete")
-        # Each pulse must store either level, so the wider of the two stands.
-        pulses[kind] = [max(pair) for pair in row]
+        pulses[kind] = wider(rise, fall)
     constraints = [
         {"pin": "D", "related": "CLK", "type": "setup_rising",
          "rise_constraint": values["setup"]["rise"], "fall_constraint": values["setup"]["fall"]},

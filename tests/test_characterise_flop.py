@@ -185,6 +185,14 @@ def test_pulse_width_is_the_wider_of_both_levels_in_either_order(first, second):
     assert flop.wider(first, second) == [0.25, 0.34]
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_capacitance_is_the_larger_of_both_states_in_either_order(order):
+    states = [{"r": {"charge": [0.0, -3.3e-15]}, "f": {"charge": [0.0, 4.0e-15]}},
+              {"r": {"charge": [0.0, -4.0e-15]}, "f": {"charge": [0.0, 3.3e-15]}}]
+    found = flop.pin_capacitance([states[index] for index in order], 1, VDD)
+    assert found == {"rise_capacitance": pytest.approx(4.0e-3 / 3.3), "fall_capacitance": pytest.approx(4.0e-3 / 3.3)}
+
+
 def test_constraint_index_is_first_middle_and_last_slew():
     assert flop.constraint_slews(grid.SLEWS_NS) == (0.005, 0.3, 3.0)
 

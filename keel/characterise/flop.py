@@ -627,6 +627,13 @@ def jobs(corner, cell, netlist, port_list, slews, loads):
     return found
 
 
+def pin_capacitance(found, middle, vdd):
+    """Rise and fall capacitance (pF) of a pin: the charge over the swing at the middle slew, the larger of
+    its bench's states."""
+    return {f"{direction}_capacitance": max(abs(entry[edge]["charge"][middle]) for entry in found) / vdd * 1e12
+            for edge, direction in (("r", "rise"), ("f", "fall"))}
+
+
 def wider(rise, fall):
     """At each CLK slew the wider of the pulses that store a 1 and a 0, since a pulse must store either."""
     return [max(first, second) for first, second in zip(rise, fall)]
@@ -659,8 +666,7 @@ def results(cell, tagged, texts, corner, slews, loads, leakage_floor_nw):
     for pin, states in (("CLK", CLOCK_STATES), ("D", DATA_STATES)):
         name = by_tag[("quiet", pin)]
         quiet[pin] = parse_quiet(texts[name], name, pin, slews, vdd, [static[state] for state in states])
-        inputs[pin] = {f"{direction}_capacitance": max(abs(entry[edge]["charge"][middle]) for entry in quiet[pin]) / vdd * 1e12
-                       for edge, direction in (("r", "rise"), ("f", "fall"))}
+        inputs[pin] = pin_capacitance(quiet[pin], middle, vdd)
     inputs["CLK"]["clock"] = True
     clock = {edge: [sum(entry[edge]["energy"][i] for entry in quiet["CLK"]) / len(CLOCK_STATES) for i in range(len(slews))]
              for edge in "rf"}

@@ -532,7 +532,6 @@ def search_deck(cell, netlist, port_list, corner, spec):
     lines += clock_lines(spec, vdd, capture) + data_lines(spec, vdd, capture)
 
     # Times of the run, which the hold reference moves
-    timing = {"capture": capture, "end": end}
     if spec.kind == "hold":
         later = hold_reference_capture(spec)
         lines += ["  if k = 0", *hold_reference_lines(spec, vdd, later), "  end"]
@@ -540,7 +539,7 @@ def search_deck(cell, netlist, port_list, corner, spec):
             lines += [f"  let {key} = {seconds(value)}", "  if k = 0", f"    let {key} = {seconds(moved)}", "  end"]
     else:
         lines += [f"  let capture = {seconds(capture)}", f"  let end = {seconds(end)}"]
-    lines += ["  let before_edge = capture - " + f"{spec.clk_ramp / 2 * 1e-9:.9e}",
+    lines += [f"  let before_edge = capture - {spec.clk_ramp / 2 * 1e-9:.9e}",
               "  let stop = end + 1e-11",
               f"  tran {ps(SEARCH_STEP_NS)} $&stop 0 {ps(SEARCH_STEP_NS)}",
               f"  meas tran before find v({node('Q')}1) at=$&before_edge",

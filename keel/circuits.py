@@ -38,7 +38,8 @@ class Circuit:
     outputs: tuple
     function: dict          # output to Liberty function
     devices: tuple
-    kind: str = "logic"     # logic, chain, tap, fill, decap or antenna
+    kind: str = "logic"     # logic, flop, chain, tap, fill, decap or antenna
+    state: dict = None      # a flop's Liberty ff group: next_state and clocked_on
 
     @property
     def ports(self):
@@ -100,6 +101,41 @@ def spare(cell):
     return Circuit(cell, (*nand3, *nor3, "A3"), ("Y1", "Y2", "Y3"), function, tuple(devices))
 
 
+def dff(cell):
+    """Rising-edge master-slave flip-flop: transmission gates forward, clocked inverters as keepers.
+
+    clkn = !CLK and clkp = !clkn are the local phases. The master (m) follows dn = !D while CLK is low and
+    holds through its keeper while CLK is high; the slave (s) follows mb = !m while CLK is high. Q = !sb."""
+    def inv(name, output, gate, part):
+        return [Device(f"XN{name}", "nmos", output, gate, "VSS", stack.single(f"{cell}.{part}", "nmos")),
+                Device(f"XP{name}", "pmos", output, gate, "VDD", stack.single(f"{cell}.{part}", "pmos"))]
+
+    def passgate(name, a, b, on_high, on_low, part):
+        return [Device(f"XN{name}", "nmos", b, on_high, a, stack.single(f"{cell}.{part}", "nmos")),
+                Device(f"XP{name}", "pmos", b, on_low, a, stack.single(f"{cell}.{part}", "pmos"))]
+
+    def keeper(name, output, part):
+        # Two-high stacks from the width table, data device at the rail and clock device at the held node
+        found = []
+        for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
+            chain = stack.chain(cell, kind, part)
+            inner = f"{name.lower()}{kind[0]}"
+            nodes = [rail, inner, output]
+            found += [Device(f"X{kind[0].upper()}{name}{i}", kind, nodes[i + 1], gate, nodes[i], width)
+                      for i, (gate, width) in enumerate(zip(chain.gates(), chain.widths()))]
+        return found
+
+    devices = (inv("C0", "clkn", "CLK", "clock") + inv("C1", "clkp", "clkn", "clock")
+               + inv("D0", "dn", "D", "input")
+               + passgate("T0", "dn", "m", "clkn", "clkp", "pass") + inv("M0", "mb", "m", "latch")
+               + keeper("MK", "m", "master")
+               + passgate("T1", "mb", "s", "clkp", "clkn", "pass") + inv("S0", "sb", "s", "latch")
+               + keeper("SK", "s", "slave")
+               + inv("Q0", "Q", "sb", "output"))
+    return Circuit(cell, ("D", "CLK"), ("Q",), {"Q": "IQ"}, tuple(devices), kind="flop",
+                   state={"next_state": "D", "clocked_on": "CLK"})
+
+
 def bare(cell):
     """A gate's series chain alone, from its rail to Y, for the taper study's chain bench."""
     kind = stack.parse_bare(cell)[0]
@@ -153,6 +189,7 @@ BUILDERS = {
     "keel_hv_decap_8": decap,
     "keel_hv_tie_1": tie,
     "keel_hv_antenna_1": antenna,
+    "keel_hv_dff_1": dff,
 }
 
 

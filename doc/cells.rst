@@ -109,6 +109,13 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - none
      - sg13g2_antennanp, 5.4432
      - dantenna 0.52 x 0.52 from VSS to A
+   * - keel_hv_dff_1
+     - Q = D at the rising edge of CLK
+     - 25
+     - 65.52
+     - 68.1 (ours)
+     - sg13g2_dfrbpq_1, 48.99
+     - see Flip-flop below
 
 Every chain takes the alpha that the taper study picks (keel/alpha.toml, doc/taper_results.rst): the smallest alpha whose worst score is at most 5 % above the untapered chain's, which is 0.9437 for keel_hv_nand3_1, 0.956 for keel_hv_nand4_1 and 0.92 for keel_hv_nor3_1. At the rated load the untapered chain scores best, so the taper is bought with delay. Against alpha = 1 the picks add 5.3 to 6.7 % of delay and 9.9 to 13.6 % of short-circuit energy and save 5.2 % (nand3), 6.1 % (nand4) and 7.3 % (nor3) of the chain's Activ, in the ``make study`` run of the commit that picked them. The cells keep their sites, so every area goal holds as before. The NOR3 chain starts from the full PMOS band (2.70 um) at VDD, because three PMOS devices in series are the slow side of that cell, and its strips hang from the top of the band so that the VDD-side edge stays straight. The NOR3 input pins lie over the PMOS chain, which has no contacts between its gates, and the NMOS drains meet on a Metal1 bar below them. keel_hv_buf_1 has its output stage equal to keel_hv_inv_1 and a first stage about 0.6 of it, which keeps its input capacitance under that of the inverter. The two stages share the rail contacts, and where a contact lies between gates of unequal width its cut sits 0.14 um from the narrower gate, so that the Activ step stays Gat.d (0.07 um) clear of that gate and the cut stays Cnt.c (0.07 um) inside the wider Activ. keel_hv_tap_1 is two sites wide because a one-site tap broke Act.b, pSD.b, pSD.c1 and pSD.k where two taps abut. keel_hv_fill_1 and keel_hv_fill_2 carry only the row's rails, NWell, pSD, ThickGateOx and DigiBnd, continuous with their neighbours, and their stated bench (benches/fill.sp) bounds the DC current between the rails (at most 0.01 nA) and the capacitance that each adds (at most 1 fF) at every corner.
 
@@ -146,6 +153,73 @@ Tie and spare cells
 keel_hv_tie_1 holds HI and LO each through its own device, with no gate on a rail: the PMOS from VDD drives HI with its gate on LO, and the NMOS from VSS drives LO with its gate on HI. Both devices are 0.30 um wide, the narrowest that holds one contact, which keeps the gate load and leakage small. The cell is three sites wide because pSD must reach 0.40 um past the PMOS gate on both sides (pSD.i1), which two sites cannot hold. Its Liberty gives each output's own capacitance, measured as the imaginary part of the pin's admittance at 1 MHz with the pin held at its level: 1.85 fF on HI and 1.56 fF on LO at tt.
 
 The spare gates of keel_hv_spare_1 must be usable in a metal-only repair. Each gate therefore has its own input and output pins (A1 B1 C1 to Y1, A2 B2 C2 to Y2, A3 to Y3), with its function and arcs in the Verilog, Liberty and LEF views, and the cell holds no tie devices of its own. The three parts are drawn by the same routines as keel_hv_nand3_1, keel_hv_nor3_1 and keel_hv_inv_1 and placed side by side on whole sites (7 + 7 + 3). Each chain takes the pick of its library cell (keel_hv_nand3_1.nmos and keel_hv_nor3_1.pmos), and ``make check-taper`` reads both against their own table entries. A block holds the unused inputs from keel_hv_tie_1 through routed nets, so a repair changes only metal (doc/block.rst). The plan's cells table gave the spare cell no signal ports, and the second review of the plan (issue 4, case 1) showed that its gates could then never be used.
+
+Flip-flop
+---------
+
+keel_hv_dff_1 is a static master-slave flip-flop that stores D at the rising edge of CLK. CLK drives one inverter in the cell (clkn), and a second inverter gives clkp, so the pin sees one gate load and the two phases cannot be skewed from outside. D enters through an inverter (dn). A transmission gate passes dn to the master node m while CLK is low, and a clocked inverter from mb = !m holds m while CLK is high. A second transmission gate passes mb to the slave node s while CLK is high, and a clocked inverter from sb = !s holds s while CLK is low. Q is driven by an inverter from sb, so a load on Q never reaches the stored nodes. The 24 devices are listed in keel/circuits.py (``dff``) with their widths from the width table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - NMOS (um)
+     - PMOS (um)
+   * - clock inverters (clkn, clkp)
+     - 4
+     - 0.50
+     - 1.10
+   * - input inverter (dn)
+     - 2
+     - 0.50
+     - 1.10
+   * - transmission gates
+     - 4
+     - 0.50
+     - 1.10
+   * - latch inverters (mb, sb)
+     - 4
+     - 0.50
+     - 1.10
+   * - keepers, two-high stacks
+     - 8
+     - 0.30
+     - 0.30
+   * - output inverter (Q)
+     - 2
+     - 0.80
+     - 1.80
+
+The keepers only hold a node, so their stacks take the narrowest contacted width and are not tapered. They stand in the width table as chains with alpha = 1 that do not read keel/alpha.toml (stack.UNTAPERED), with the data device at the rail and the clock device at the held node, and ``make check-taper`` reads all four as untapered chains and fails one drawn with unequal widths.
+
+The cell is 25 sites wide (12.00 um, 65.52 um2), against our own goal of 68.1 um2 in signoff/keel_hv.toml. The input inverter, the master and the slave sit on one pair of strips with the same device order in both bands, and the clock inverters and the output inverter follow as strips of their own. Wiring is Metal1 and GatPoly only, with nine Metal1 tracks between the bands crossing the gate poly. The pins are D at x = 0.72 um, CLK at 8.88 um and Q at 11.76 um, each on a Metal2 track. The four nets that drive the keepers carry text on the kit's TEXT layer (63/0), which the taper check reads to tell the chains apart. The nine-track plan holds while every core and clock device is at most 0.50 um (NMOS) and 1.10 um (PMOS), so wider devices would need a new plan.
+
+.. list-table:: keel_hv_dff_1 at tt (3.3 V, 25 C), from build/characterise/tt.json of the ``make lib`` run of the commit that added the cell
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - CLK to Q at 0.3 ns CLK slew and 15 fF, Q rise / fall
+     - 535.4 / 609.0 ps
+   * - Q transition there, rise / fall
+     - 104.7 / 101.9 ps
+   * - setup at 0.3 ns D and CLK slews, D rise / fall
+     - 58.5 / -51.8 ps
+   * - hold there, D rise / fall
+     - 0.8 / 112.1 ps
+   * - minimum CLK pulse at 5 ps, 0.3 ns and 3 ns, high
+     - 240.1 / 343.8 / 720.8 ps
+   * - the same, low
+     - 247.8 / 372.7 / 1071.2 ps
+   * - clock-only energy at 0.3 ns, rise + fall of CLK
+     - 165.6 + 210.8 = 376.5 fJ
+   * - pin capacitance, D / CLK
+     - 3.56 / 3.84 fF
+   * - leakage over the eight stored states
+     - 2.6 to 3.9 pW
+
+Each clock phase carries 8 to 9 fF of wiring in the extraction, and clkp lags clkn by about 165 ps. That makes CLK to Q about 35 % longer than on the schematic netlist, where a development run of keel/characterise/flop.py gave 398 / 410 ps and about 0.4 times the clock energy, and it gives the 112 ps hold of a falling D, because the master's PMOS pass device turns off late. A wider clkp inverter or shorter clock wiring would shorten all three, and the sizes are left as they are for now. The clock-only energy lies 8.4 % above the hand calculation from the extracted phases (31.9 fF times VDD squared, tests/test_dff_cross.py, bound 30 %), and the setup of a rising D at the middle point is 58.5 ps by bisection against 58 ps from a scan on a 1 ps grid (bound 2 ps).
 
 Antenna cell
 ------------

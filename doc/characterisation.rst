@@ -73,6 +73,21 @@ We take the input capacitance of a cell with no output quasi-statically, because
 
 The thresholds (50 % for delays, 20 % and 80 % for transitions) are set once in keel/characterise/grid.py, and both the decks and the Liberty header take them from there. The input is a straight ramp from rail to rail in slew / 0.6, so its 20 % to 80 % time is the table's slew, as ``signoff`` assumes by default. Each job applies a rising and then a falling input edge at every grid point, in one transient per point. Each edge has a window of the ramp plus 1.5 ns plus 200 ns per pF of load, and a job fails unless the output is within 1 % of its rail at the end of every window.
 
+Flip-flops
+~~~~~~~~~~
+
+keel_hv_dff_1 is characterised by keel/characterise/flop.py, with 52 ngspice jobs at each corner on the extracted netlist. The stored state of every run is set with ``.nodeset`` on the master and slave nets (m, mb, s, sb), and each run checks that Q starts at the intended level. A netlist without those nets fails before any job starts.
+
+- CLK to Q. One deck holds two instances on the same CLK edge, one whose Q rises and one whose Q falls, with D set up long before the edge. The grid is the delay tables' CLK slew by Q load, and the time step follows the Q transition as for the gates.
+- Setup and hold of D against the rising CLK, for D rising and D falling, on their own index of three D slews by three CLK slews (5 ps, 0.3 ns and 3 ns, the first, middle and last of the delay tables' slews), review R15.
+- Minimum pulse width of CLK high and low at the same three CLK slews. Each value is the wider of the two stored levels. A pulse shorter than the CLK ramp is a runt that still crosses 50 % at both of its times.
+- Energy. One deck toggles CLK with D held and Q equal to D, which gives the clock-only energy that a clock tree pays every cycle and the CLK capacitance. Another toggles D with CLK low and with CLK high, for the D energy and capacitance. Q's energy is the whole edge less the clock's own rising-edge energy, so that a timer adding the two gets the edge. The CLK power table carries no ``when`` and is the mean of the two held states. The DC leakage of the starting state is taken off each energy, not the current at the end of the window, because the keeper stacks still draw about 11 nA 1 ns after an edge.
+- Leakage in all eight stored states of CLK, D and Q, from one operating point that holds eight instances.
+
+Each constraint is a bisection of the offset that runs whole inside one ngspice job: a reference run with a long setup, both ends of the bracket, and then exactly eight midpoints. keel/characterise/search.py replays the search from the job's log with the same rule, checks every offset and judges each run again, and a mismatch, a bracket whose ends do not differ or a garbled line fails the job. A run passes when Q ends within 1 % of the new rail, does not cross back over half the swing, and its CLK to Q delay is at most 10 % above the reference run's. For hold, Q must keep D's level from before its edge. The pulse width takes the same criterion, because a pulse that stores and holds the value without pushing CLK to Q out by more than 10 % is one that a timer can use on the same terms as a setup. The Liberty value is the passing end of the bisection, with no margin added, because ``signoff run`` requires the cell to work at each constraint and to be disturbed 30 % short of it.
+
+The setup and hold brackets are centred on the race that the reference run measures (D to the master node less CLK to clkn for a rising D, or to clkp for a falling D), moved by +0.12 ns for setup and -0.04 ns for hold, with a half-width of 0.128 ns plus a sixteenth of the D and CLK ramps, about 1.5 ps a step at the middle point. Pulse brackets run from 0.02 ns to the CLK ramp plus 1 ns. Brackets of a fixed width did not hold the constraint once the extracted netlist replaced the schematic. The margins of the race-centred bracket were set on this layout at tt.
+
 Time step
 ~~~~~~~~~
 

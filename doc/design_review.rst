@@ -155,7 +155,7 @@ The third round read the plan's sections on sequential cells, domino gates, the 
      - Setup and hold tables on the eight-slew index of keel/characterise/grid.py at three corners would take about 39 core-minutes, against 8 budgeted.
      - Constraint tables have their own index of three D slews by three CLK slews, eight bisection steps, and a budget of 12 core-minutes.
      - the flip-flop's stage times in doc/ci_budget.rst
-     - Open. keel_hv_dff_1 is not built yet (signoff/pending, keel:cell:later).
+     - Covered now. keel_hv_dff_1's setup and hold tables are three D slews by three CLK slews (5 ps, 0.3 ns, 3 ns), each value by eight bisection steps inside one ngspice job, and its characterisation took 502 s of ngspice CPU over the three corners (8.4 core-minutes) in the ``make lib`` run of the commit that added it, against the 12 budgeted.
    * - R16
      - medium
      - keel_hv_dfrtp_1 added after the registered block would have nothing that instantiates it, so the routed check would fail on its landing.

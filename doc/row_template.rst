@@ -82,7 +82,7 @@ Template
 Tapered stacks
 --------------
 
-Device i of a chain, counted from the rail, has width W_i = alpha^i W_0 rounded to 5 nm, so the narrowest device sits at the output. The rail is VSS for the NAND chains and VDD for the NOR chain. Each chain keeps its own alpha in keel/stack.py.
+Device i of a chain, counted from the rail, has width W_i = alpha^i W_0 rounded to 5 nm, so the narrowest device sits at the output. The rail is VSS for the NAND chains and VDD for the NOR chain. Each chain keeps its own alpha in keel/stack.py. The keeper stacks of keel_hv_dff_1 are drawn the same way, two gates on one Activ strip with no contact between them, but at alpha = 1 and 0.30 um, the narrowest contacted width.
 
 The 0.23 um Activ extension past the wider gate (Act.c) moves the width step away from the midpoint between gates. The capacitance model of "Channel Width Tapering of Serially Connected MOSFET's with Emphasis on Power Dissipation" (Section V.A) assumes the step at the midpoint, so the taper study recomputes the node capacitances of equations (3) and (4) for this geometry.
 

@@ -73,7 +73,7 @@ for file in 3_place.odb 3_place.sdc 6_final.odb 6_final.gds 6_final.def 6_final.
 done
 
 # EVERY LIBRARY CELL PLACED
-"${PYTHON:-.venv/bin/python}" -m keel.placed "$work/6_final.odb" signoff/keel_hv.toml || fail "a library cell is missing from the block"
+"${PYTHON:-.venv/bin/python}" -m keel.placed "$work/6_final.odb" signoff/keel_hv.toml --pending signoff/pending || fail "a library cell is missing from the block"
 
 # TIMING AT TT AND SS, HOLD AT FF
 openroad -no_init -no_splash -threads "$threads" -exit flow/demo/timing.tcl > "$work/timing.rpt" 2>&1 || { cat "$work/timing.rpt"; fail "timing report failed"; }

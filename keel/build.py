@@ -24,7 +24,7 @@ def cells(build, names):
 def models(build, names, library_file):
     from keel import verilog
 
-    names = names or [name for name, circuit in circuits.circuits().items() if circuit.kind in ("logic", "antenna")]
+    names = names or [name for name, circuit in circuits.circuits().items() if circuit.kind in ("logic", "flop", "antenna")]
     verilog.write(build / "verilog", names, library_file)
 
 

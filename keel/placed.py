@@ -128,6 +128,30 @@ def library_cells(path):
     return cells
 
 
+def pending_cells(path, name):
+    """Cell to reason for every row NAME:routed:uses/CELL of a pending list, the rows that let a library cell
+    be missing from the block for now."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlacedError(f"{path}: cannot be read ({error})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip() or key.count(":") < 1:
+            raise PlacedError(f"{path} line {number}: {line.strip()!r} is not a key and a reason")
+        owner, _, rest = key.partition(":")
+        if owner in (name, "*") and rest.startswith("routed:uses/"):
+            cell = rest[len("routed:uses/"):]
+            if not CELL_NAME.fullmatch(cell):
+                raise PlacedError(f"{path} line {number}: {cell!r} is not a cell name")
+            found[cell] = reason.strip()
+    return found
+
+
 def check(instances, cells):
     """Count of placed instances by master, and the library cells that are not placed."""
     counts = collections.Counter(master for master, status in instances.values() if status in ("PLACED", "FIXED"))
@@ -141,9 +165,12 @@ def main(argv=None):
                                      description="Count the placed instances of every library cell in a routed block.")
     parser.add_argument("design", help="the flow's .odb or .def")
     parser.add_argument("config", help="the signoff configuration whose [library] cells must all be placed")
+    parser.add_argument("--pending", help="a pending list whose NAME:routed:uses/CELL rows name cells that are not "
+                                          "in the block yet")
     options = parser.parse_args(argv)
     try:
         counts, missing, unplaced = check(read(options.design), library_cells(options.config))
+        waiting = pending_cells(options.pending, pathlib.Path(options.config).stem) if options.pending else {}
     except PlacedError as error:
         print(f"placed: {error}", file=sys.stderr)
         return 1
@@ -151,11 +178,22 @@ def main(argv=None):
         print(f"{master:24} {count}")
     for name in unplaced:
         print(f"placed: instance {name} is not placed")
+    failed = bool(unplaced)
     for cell in missing:
-        print(f"placed: {cell} is not placed in {options.design}")
+        if cell in waiting:
+            print(f"placed: {cell} is not placed in {options.design}; pending: {waiting[cell]}")
+        else:
+            print(f"placed: {cell} is not placed in {options.design}")
+            failed = True
+    for cell in sorted(set(waiting) - set(missing)):
+        if counts[cell]:
+            print(f"placed: {cell} is placed, so its pending row routed:uses/{cell} must go")
+        else:
+            print(f"placed: the pending row routed:uses/{cell} names no library cell of {options.config}")
+        failed = True
     print(f"placed: {sum(counts.values())} instances of {len(counts)} masters, "
-          f"{len(missing)} library cells missing, {len(unplaced)} unplaced")
-    return 1 if missing or unplaced else 0
+          f"{len(missing)} library cells missing ({len(set(missing) & set(waiting))} pending), {len(unplaced)} unplaced")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

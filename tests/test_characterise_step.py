@@ -77,6 +77,9 @@ def shortest_edge():
             for pin in group.get_groups("pin"):
                 output = liberty.plain(pin.args[0])
                 for timing in pin.get_groups("timing"):
+                    # setup, hold and pulse-width groups hold constraints, not output transitions
+                    if not all(timing.get_groups(edge) for edge in EDGES):
+                        continue
                     related = liberty.plain(timing.get("related_pin"))
                     for edge in EDGES:
                         slews, loads, values = liberty.table(library, cell, related, output, edge)

@@ -162,3 +162,59 @@ def test_block_without_a_decap_master_fails(capsys):
     """Filler placement takes the masters widest first, so a block whose gaps all took decap_8 lacks decap_4."""
     assert placed.main([str(CASES / "no_decap.def"), str(CASES / "signoff" / "with_decaps.toml")]) == 1
     assert "placed: keel_hv_decap_4 is not placed in" in capsys.readouterr().out
+
+
+# PENDING CELLS
+PENDING = "keel_hv:routed:uses/keel_hv_buf_1    keel_hv_buf_1 waits for the next block\n"
+
+
+def run_with_pending(tmp_path, cells, pending, capsys):
+    config = tmp_path / "keel_hv.toml"
+    config.write_text(f"[library]\ncells = {cells!r}\n".replace("'", '"'))
+    rows = tmp_path / "pending"
+    rows.write_text(pending)
+    status = placed.main([str(CASES / "small.def"), str(config), "--pending", str(rows)])
+    printed = capsys.readouterr()
+    return status, printed.out + printed.err
+
+
+def test_pending_cell_may_be_missing(tmp_path, capsys):
+    status, out = run_with_pending(tmp_path, ["keel_hv_inv_1", "keel_hv_buf_1"], PENDING, capsys)
+    assert status == 0
+    assert "keel_hv_buf_1 is not placed in" in out and "pending: keel_hv_buf_1 waits for the next block" in out
+
+
+def test_missing_cell_of_another_row_still_fails(tmp_path, capsys):
+    status, out = run_with_pending(tmp_path, ["keel_hv_inv_1", "keel_hv_buf_1", "keel_hv_nor3_1"], PENDING, capsys)
+    assert status == 1 and "placed: keel_hv_nor3_1 is not placed in" in out
+
+
+@pytest.mark.parametrize("pending", [PENDING.replace("keel_hv:", "other:"), PENDING.replace("routed:", "lvs:")])
+def test_row_of_another_design_or_check_does_not_count(tmp_path, capsys, pending):
+    status, _ = run_with_pending(tmp_path, ["keel_hv_inv_1", "keel_hv_buf_1"], pending, capsys)
+    assert status == 1
+
+
+def test_pending_row_of_a_placed_cell_fails(tmp_path, capsys):
+    status, out = run_with_pending(tmp_path, ["keel_hv_inv_1", "keel_hv_buf_1"],
+                                   PENDING + "keel_hv:routed:uses/keel_hv_inv_1    made row\n", capsys)
+    assert status == 1 and "keel_hv_inv_1 is placed, so its pending row routed:uses/keel_hv_inv_1 must go" in out
+
+
+def test_pending_row_of_no_library_cell_fails(tmp_path, capsys):
+    status, out = run_with_pending(tmp_path, ["keel_hv_inv_1"], PENDING, capsys)
+    assert status == 1 and "names no library cell" in out
+
+
+@pytest.mark.parametrize("pending, message", [("keel_hv:routed:uses/keel_hv_buf_1\n", "is not a key and a reason"),
+                                              ("keel_hv:routed:uses/9bad  reason\n", "is not a cell name")])
+def test_garbled_pending_list_fails(tmp_path, capsys, pending, message):
+    status, out = run_with_pending(tmp_path, ["keel_hv_inv_1", "keel_hv_buf_1"], pending, capsys)
+    assert status == 1 and message in out
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    config = tmp_path / "keel_hv.toml"
+    config.write_text('[library]\ncells = ["keel_hv_inv_1"]\n')
+    assert placed.main([str(CASES / "small.def"), str(config), "--pending", str(tmp_path / "pending")]) == 1
+    assert "cannot be read" in capsys.readouterr().err

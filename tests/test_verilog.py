@@ -295,15 +295,13 @@ def test_build_step(tmp_path):
     library = liberty.write(source, tmp_path / "keel_hv_tt.lib")
     assert build.main(["verilog", "--lib", str(library), "--build", str(tmp_path / "build")]) == 0
     written = sorted((tmp_path / "build" / "verilog").iterdir())
-    modelled = [name for name, circuit in circuits().items() if circuit.kind in ("logic", "antenna")]
+    modelled = [name for name, circuit in circuits().items() if circuit.kind in ("logic", "flop", "antenna")]
     assert [path.name for path in written] == sorted(f"{name}.v" for name in modelled)
     for path in written:
         circuit = circuits()[path.stem]
         assert ("  specify" in path.read_text().splitlines()) == bool(circuit.inputs and circuit.outputs), path.name
 
 
-@pytest.mark.xfail(strict=True, reason="keel/build.py leaves cells of kind flop out of the Verilog step, so make lib "
-                                       "writes no model of keel_hv_dff_1 unless it is named")
 def test_build_step_writes_the_flop(tmp_path):
     source = results(logic())
     source["cells"] += flop_results()["cells"]

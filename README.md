@@ -10,9 +10,9 @@ On a fresh machine two commands do all the set-up and the work:
 |---|---|
 | `make` | makes the venv if it is missing, builds the library (`make cells`, `make check-taper`, `make extract`, `make lib`), runs the taper study (`make study`), routes the demonstrator block (`make block`) and signs it off (`make signoff`) |
 | `make test` | runs the unit tests, then the same build and `signoff run signoff/keel_hv.toml` |
-| `make check-taper` | reads every tapered chain's gate widths and the pin that drives each gate from build/gds/, holds them to the width table, and refuses a GDS older than its generator's sources (part of `make`) |
+| `make check-taper` | reads every chain's gate widths and the pin that drives each gate from build/gds/, holds the tapered chains to W_0 alpha^i and the flip-flop's keeper stacks to equal widths, and refuses a GDS older than its generator's sources (part of `make`) |
 | `make extract` | `signoff extract signoff/keel_hv.toml`, the netlists with parasitics in build/extracted/ (part of `make`) |
-| `make lib` | characterises every cell at tt, ss and ff with ngspice into build/lib/, and writes the Verilog models with delays (part of `make`) |
+| `make lib` | characterises every cell at tt, ss and ff with ngspice into build/lib/ (the flip-flop's CLK to Q, setup, hold and pulse width by bisection), and writes the Verilog models with delays and timing checks (part of `make`) |
 | `make study` | draws and extracts every taper variant (alpha 1, 0.9, 0.85, 0.8, 0.7 of each stack) through build/taper/taper_study.toml, benches each input position at tt and ss into the rated load, scores every alpha, bisects over the drawn chains for the smallest alpha whose worst score is at most 5 % above the untapered chain's, runs the bare chains of the first pass's alphas and each pick (C_0 against equation (3), the load categories over C_L/C_0 from r = 0.02, the plateau voltage against (A.4), and klayout-pex beside Magic on one chain), and writes build/taper/taper_results.rst with its plots and build/taper/alpha.toml, each chain's picked alpha (part of `make`) |
 | `make block` | places and routes the demonstrator block with OpenROAD-flow-scripts into build/block/ (part of `make`) |
 | `make views` | copies the built schematics, Verilog, LEF and Liberty into cells/, lef/ and lib/, the study's report into doc/ and its pick into keel/alpha.toml, for committing |

@@ -30,7 +30,7 @@ The netlist is taken by the flow as written (SYNTH_NETLIST_FILES), without ABC m
 Flow
 ----
 
-``make block`` runs flow/block.sh, which merges lef/ into one LEF, copies the kit's sg13g2.lyt, sg13g2.lyp and sg13g2.map into build/block/platform/, and runs the flow to the final GDS in build/block/. It then checks that the router left no violation, that every cell of [library] cells is placed (``python -m keel.placed``, which reads the final odb), writes the timing report at tt and ss, with hold at ff, checks the Liberty sum of the worst path (below) and draws build/block/comparator.png with KLayout. The PNG is not committed.
+``make block`` runs flow/block.sh, which merges lef/ into one LEF, copies the kit's sg13g2.lyt, sg13g2.lyp and sg13g2.map into build/block/platform/, and runs the flow to the final GDS in build/block/. It then checks that the router left no violation, that every cell of [library] cells is placed (``python -m keel.placed``, which reads the final odb) unless signoff/pending holds a routed row for it, which keel_hv_dff_1 has until the block is registered, writes the timing report at tt and ss, with hold at ff, checks the Liberty sum of the worst path (below) and draws build/block/comparator.png with KLayout. The PNG is not committed.
 
 - The platform uses the kit's technology LEF and RC settings where they lie in $FLOW_HOME/platforms/ihp-sg13g2, our LEF, lib/keel_hv_tt.lib (lib/keel_hv_ss.lib as the slow library) and build/gds/.
 - Tracks: Metal1 horizontal at 0.42 um from y = 0, Metal2 vertical at 0.48 um from x = 0.24 um, so that they lie on the cells' rails and pin columns. The core starts on a whole site and a whole row.
@@ -54,9 +54,9 @@ From ``make block`` on 2026-12-23 (commit "keel_hv_decap_4, keel_hv_decap_8 and 
    * - core
      - 38.40 x 43.68 um, 8 rows of 80 sites, 1677.3 um2
    * - cells in the core
-     - 964.5 um2 (logic 880.6 um2, taps 83.9 um2), 58 % of the core, and 503.2 um2 of decaps in the gaps
+     - 964.5 um2 (logic 880.6 um2, taps 83.9 um2), 58 % of the core, and 482.2 um2 of decaps in the gaps
    * - instances
-     - 154
+     - 157
    * - router
      - no violation
 
@@ -84,13 +84,13 @@ From ``make block`` on 2026-12-23 (commit "keel_hv_decap_4, keel_hv_decap_8 and 
    * - keel_hv_tap_1
      - 16
    * - keel_hv_decap_8
-     - 17
+     - 19
    * - keel_hv_decap_4
-     - 14
+     - 8
    * - keel_hv_fill_2
-     - 28 (one from the netlist)
+     - 29 (one from the netlist)
    * - keel_hv_fill_1
-     - 24 (one from the netlist)
+     - 30 (one from the netlist)
 
 ``signoff run`` judged the routed block: every row cell used as now drawn, LVS with 339 devices matching, and no violation in the kit's KLayout DRC deck. It does not judge the block's timing, antennas or metal density, and metal fill is off.
 
@@ -99,7 +99,7 @@ Timing
 
 OpenSTA in flow/demo/timing.tcl times the routed block at tt and ss, and for hold at ff, with our Liberty and the flow's RCX parasitics. There is only the one extraction, with typical RC, so the ss and ff figures have slow or fast devices and typical wires.
 
-The worst path at both corners runs from a[2] through invert_a2, less2, differ2, upper_both, upper_right, upper_merge, par_both, par_right, par_merge and par_buffer to par. It leaves the 2 ns input delay at 2 ns and arrives at 3.693 ns at tt (slack 4.307 ns) and at 4.598 ns at ss (slack 3.402 ns). The slowest stage is differ2, which drives six inputs and the antenna diode (41 fF): 0.297 ns at tt and 0.470 ns at ss. The shortest path at ff, the hold check, runs from b[2] through less_term2, lt_merge and lt_buffer to lt and arrives at 2.365 ns, 4.365 ns after the output's hold requirement. These figures come from build/block/timing.rpt of the ``make block`` run with all thirteen row cells at the picked alpha of 0.95. At alpha = 0.85, before the tie, spare, decap and antenna cells, the tt path arrived at 3.731 ns.
+The worst path at both corners runs from a[2] through invert_a2, less2, differ2, upper_both, upper_right, upper_merge, par_both, par_right, par_merge and par_buffer to par. It leaves the 2 ns input delay at 2 ns and arrives at 3.672 ns at tt (slack 4.328 ns) and at 4.564 ns at ss (slack 3.436 ns). The slowest stage is differ2, which drives six inputs and the antenna diode (38 fF): 0.283 ns at tt and 0.448 ns at ss. The shortest path at ff, the hold check, runs from b[2] through less_term2, lt_merge and lt_buffer to lt and arrives at 2.365 ns, 4.365 ns after the output's hold requirement. These figures come from build/block/timing.rpt of the ``make block`` run in a clean clone of the commit that added keel_hv_dff_1 to the library (the block does not place it yet), with the picks of 0.9437, 0.956 and 0.92. At the earlier pick of 0.95 for every chain the tt path arrived at 3.693 ns, and at alpha = 0.85, before the tie, spare, decap and antenna cells, at 3.731 ns.
 
 ``python -m keel.pathsum`` looks up each cell of that path in the Liberty tables at the input slew and load that the report gives (bilinear, inside the index ranges) and adds them up. Every line between the path's header and its data arrival time must be read, and a Liberty table whose index does not rise, has one point or holds a value that is not finite fails the run, as does a library whose time_unit is not 1ns or whose capacitive_load_unit is not 1 pF (pathsum takes the report's loads as pF).
 
@@ -112,17 +112,17 @@ The worst path at both corners runs from a[2] through invert_a2, less2, differ2,
      - Liberty sum
      - difference from the path
    * - tt
-     - 1.693 ns
-     - 1.584 ns
-     - 1.586 ns
+     - 1.672 ns
+     - 1.567 ns
+     - 1.567 ns
      - -6.3 %
    * - ss
-     - 2.598 ns
-     - 2.435 ns
-     - 2.429 ns
-     - -6.5 %
+     - 2.564 ns
+     - 2.407 ns
+     - 2.403 ns
+     - -6.3 %
 
-The path is counted from the input's external delay, so it holds the input port's drive by keel_hv_buf_1 (0.109 ns at tt) and the wires, which the Liberty sum of the path's own cells leaves out. Through the cells alone the two agree within 0.8 %. ``make block`` fails if the tt sum is more than 20 % off the path.
+The path is counted from the input's external delay, so it holds the input port's drive by keel_hv_buf_1 (0.105 ns at tt) and the wires, which the Liberty sum of the path's own cells leaves out. Through the cells alone the two agree within 0.2 %. ``make block`` fails if the tt sum is more than 20 % off the path.
 
 Run time
 --------

@@ -11,6 +11,7 @@ LAYERS = {
     "NWell.pin": (31, 2),
     "Substrate.text": (40, 25),
     "ThickGateOx.drawing": (44, 0),
+    "TEXT.drawing": (63, 0),
     "Recog.diode": (99, 31),
     "prBoundary.boundary": (189, 4),
 }
@@ -27,6 +28,7 @@ NWELL = LAYERS["NWell.drawing"]
 NWELL_PIN = LAYERS["NWell.pin"]
 SUBSTRATE_TEXT = LAYERS["Substrate.text"]
 THICKGATEOX = LAYERS["ThickGateOx.drawing"]
+TEXT = LAYERS["TEXT.drawing"]
 RECOG_DIODE = LAYERS["Recog.diode"]
 PRBOUNDARY = LAYERS["prBoundary.boundary"]
 

@@ -502,20 +502,30 @@ def numbers(strings, where):
     return lines
 
 
+def cell_group(group, cell):
+    """The cell group of a library, which must be there exactly once."""
+    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
+    if len(cells) != 1:
+        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
+    return cells[0]
+
+
+def pin_group(group, cell, pin):
+    """The pin group of one cell of a library, which must each be there exactly once."""
+    pins = [found for found in cell_group(group, cell).get_groups("pin") if plain(found.args[0]) == pin]
+    if len(pins) != 1:
+        raise LookupError(f"{cell}: {'no' if not pins else len(pins)} pins {pin}")
+    return pins[0]
+
+
 def table(group, cell, related_pin, output_pin, name):
     """Index 1, index 2 and values of one table of the arc related_pin -> output_pin."""
     if name not in DELAYS + POWERS:
         raise ValueError(f"no table {name!r}, expected one of {', '.join(DELAYS + POWERS)}")
     where = f"{cell} {related_pin} -> {output_pin} {name}"
 
-    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
-    if len(cells) != 1:
-        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
-    pins = [found for found in cells[0].get_groups("pin") if plain(found.args[0]) == output_pin]
-    if len(pins) != 1:
-        raise LookupError(f"{cell}: {'no' if not pins else len(pins)} pins {output_pin}")
     kind = "internal_power" if name in POWERS else "timing"
-    arcs = [found for found in pins[0].get_groups(kind)
+    arcs = [found for found in pin_group(group, cell, output_pin).get_groups(kind)
             if plain(single(found, "related_pin", f"{cell} {output_pin} {kind}")) == related_pin]
     if len(arcs) != 1:
         raise LookupError(f"{cell}: {'no' if not arcs else len(arcs)} {kind} arcs {related_pin} -> {output_pin}")
@@ -555,13 +565,7 @@ def constraint(group, cell, pin, related_pin, timing_type, name):
     if name not in CONSTRAINTS:
         raise ValueError(f"no constraint table {name!r}, expected one of {', '.join(CONSTRAINTS)}")
     where = f"{cell} {pin} {timing_type} against {related_pin} {name}"
-    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
-    if len(cells) != 1:
-        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
-    pins = [found for found in cells[0].get_groups("pin") if plain(found.args[0]) == pin]
-    if len(pins) != 1:
-        raise LookupError(f"{cell}: {'no' if not pins else len(pins)} pins {pin}")
-    arcs = [found for found in pins[0].get_groups("timing")
+    arcs = [found for found in pin_group(group, cell, pin).get_groups("timing")
             if plain(single(found, "related_pin", where)) == related_pin
             and plain(single(found, "timing_type", where)) == timing_type]
     if len(arcs) != 1:
@@ -599,10 +603,7 @@ def constraint(group, cell, pin, related_pin, timing_type, name):
 
 def state(group, cell):
     """next_state and clocked_on of a cell's ff group."""
-    cells = [found for found in group.get_groups("cell") if plain(found.args[0]) == cell]
-    if len(cells) != 1:
-        raise LookupError(f"{cell}: {'no' if not cells else len(cells)} cells of that name in the library")
-    flops = cells[0].get_groups("ff")
+    flops = cell_group(group, cell).get_groups("ff")
     if len(flops) != 1:
         raise LookupError(f"{cell}: {'no' if not flops else len(flops)} ff groups")
     found = {}

@@ -5,6 +5,7 @@ import pathlib
 import re
 import tomllib
 
+from keel import layers
 from keel.template import TEMPLATE, snap
 
 
@@ -106,7 +107,7 @@ UNTAPERED = [
 # Chains whose gates are driven by inner nets carry each net's name as a text on TEXT.drawing (63/0) over
 # its Metal1. Magic reads that layer as a comment and the kit's LVS deck only for device markers, so the
 # texts name nothing but for the taper check.
-NET_TEXT = (63, 0)
+NET_TEXT = layers.TEXT
 
 
 def table():

@@ -78,6 +78,6 @@ Stage times on 2026-12-23 (commit "keel_hv_dff_1 in the library: ...")
      - 2556.7
      - 85.2
 
-The core-minutes are the 2-core wall time times two, an upper bound. ``make lib`` runs 258 ngspice jobs, one per worker at a time, and kept both cores busy (core use 100 % on 2 cores, 95 % on six). Its ngspice CPU time was 3083 s on 2 cores and 3320 s on six, of which keel_hv_dff_1 took 461 s and 530 s (52 jobs at each corner, 7.7 and 8.8 core-minutes against the 12 budgeted). The other 206 jobs, the same 102 jobs of the thirteen earlier cells, took about 2600 s of CPU here, where the runs of the thirteen row cells recorded before took 1600 to 1700 s, and the first ``make lib`` of this session, before any change, also took 2593 s on 8 workers. The same jobs thus ran about 1.5 times slower on this machine than on the one of the earlier table, so the earlier wall times are not comparable with these. ``make study`` benches 15 gate variants in 202 jobs, then runs the bisection for the pick, 8 steps with 21 variants in 296 jobs, and then draws and extracts 18 bare chains and runs 972 chain jobs, the C_0 and output-capacitance runs and klayout-pex on one chain: 519 s on 2 cores. ``make block`` runs the flow on at most 4 threads. The unit tests take about 150 s, most of it in the tests that run ``signoff extract``, ngspice, OpenROAD and OpenSTA and in importing gdsfactory. Inside ``make signoff`` the faults check copies the project twice: once to rebuild the cells with the reversed taper and run ``make check-taper``, and once to run tests/test_characterise_step.py with the ramp-only step. Both whole runs ended SIGNOFF OPEN with only the routed item of keel_hv_dff_1 open, as signoff/pending lists it. The 2-core run took 42.6 minutes, inside the 60-minute limit but past our 35-minute aim, and 85 core-minutes against the budget of 100. Characterisation is 61 % of it, and the flip-flop added 4 minutes of it on 2 cores.
+The core-minutes are the 2-core wall time times two, an upper bound. ``make lib`` runs 258 ngspice jobs, one per worker at a time, and kept both cores busy (core use 100 % on 2 cores, 95 % on six). Its ngspice CPU time was 3083 s on 2 cores and 3320 s on six, of which keel_hv_dff_1 took 461 s and 530 s (52 jobs at each corner, 7.7 and 8.8 core-minutes against the 12 budgeted). The other 206 jobs, the same 102 jobs of the thirteen earlier cells, took about 2600 s of CPU here, where the runs of the thirteen row cells recorded before took 1600 to 1700 s, and the first ``make lib`` on this machine today, before any change, also took 2593 s on 8 workers. The same jobs thus ran about 1.5 times slower on this machine than on the one of the earlier table, so the earlier wall times are not comparable with these. ``make study`` benches 15 gate variants in 202 jobs, then runs the bisection for the pick, 8 steps with 21 variants in 296 jobs, and then draws and extracts 18 bare chains and runs 972 chain jobs, the C_0 and output-capacitance runs and klayout-pex on one chain: 519 s on 2 cores. ``make block`` runs the flow on at most 4 threads. The unit tests take about 150 s, most of it in the tests that run ``signoff extract``, ngspice, OpenROAD and OpenSTA and in importing gdsfactory. Inside ``make signoff`` the faults check copies the project twice: once to rebuild the cells with the reversed taper and run ``make check-taper``, and once to run tests/test_characterise_step.py with the ramp-only step. Both whole runs ended SIGNOFF OPEN with only the routed item of keel_hv_dff_1 open, as signoff/pending lists it. The 2-core run took 42.6 minutes, inside the 60-minute limit but past our 35-minute aim, and 85 core-minutes against the budget of 100. Characterisation is 61 % of it, and the flip-flop added 4 minutes of it on 2 cores.
 
 Earlier runs of the same kind gave, on 2 cores, 534 s for the whole CI before the study (commit "Step tests: ..."), 679 s with the first part of the study, 764 s with the score and its refinement pass, 822 s with the bare chains, 1350 s with the tie and spare cells and 1249 s with the decap and antenna cells, all on the faster machine.

@@ -518,6 +518,21 @@ def pin_group(group, cell, pin):
     return pins[0]
 
 
+def table_index(found, templates, key, where):
+    """One strictly rising index of a table, from the table or else from its template, or None where neither
+    holds it."""
+    source = found if key in found else next((template for template in templates if key in template), None)
+    if source is None:
+        return None
+    items = single(source, key, where)
+    items = items if isinstance(items, list) else [items]
+    axis = numbers(", ".join(str(plain(item)) for item in items), f"{where} {key}")[0]
+    for before, after in zip(axis, axis[1:]):
+        if after <= before:
+            raise ValueError(f"{where} {key}: not strictly rising ({before} then {after})")
+    return axis
+
+
 def table(group, cell, related_pin, output_pin, name):
     """Index 1, index 2 and values of one table of the arc related_pin -> output_pin."""
     if name not in DELAYS + POWERS:
@@ -539,17 +554,11 @@ def table(group, cell, related_pin, output_pin, name):
                  for template in group.get_groups(kind) if found.args and template.args[0] == found.args[0]]
     axes = []
     for key in ("index_1", "index_2"):
-        source = found if key in found else next((template for template in templates if key in template), None)
-        if source is None:
+        axis = table_index(found, templates, key, where)
+        if axis is None:
             raise LookupError(f"{where}: no {key}")
-        items = single(source, key, where)
-        items = items if isinstance(items, list) else [items]
-        axis = numbers(", ".join(str(plain(item)) for item in items), f"{where} {key}")[0]
         if len(axis) < 2:
             raise ValueError(f"{where} {key}: {len(axis)} point, at least 2 are needed")
-        for before, after in zip(axis, axis[1:]):
-            if after <= before:
-                raise ValueError(f"{where} {key}: not strictly rising ({before} then {after})")
         axes.append(axis)
     if "values" not in found:
         raise LookupError(f"{where}: no values")
@@ -576,21 +585,9 @@ def constraint(group, cell, pin, related_pin, timing_type, name):
     found = tables[0]
     templates = [template for template in group.get_groups("lu_table_template")
                  if found.args and template.args[0] == found.args[0]]
-    axes = []
-    for key in ("index_1", "index_2"):
-        source = found if key in found else next((template for template in templates if key in template), None)
-        if source is None:
-            if key == "index_1":
-                raise LookupError(f"{where}: no index_1")
-            axes.append(None)
-            continue
-        items = single(source, key, where)
-        items = items if isinstance(items, list) else [items]
-        axis = numbers(", ".join(str(plain(item)) for item in items), f"{where} {key}")[0]
-        for before, after in zip(axis, axis[1:]):
-            if after <= before:
-                raise ValueError(f"{where} {key}: not strictly rising ({before} then {after})")
-        axes.append(axis)
+    axes = [table_index(found, templates, key, where) for key in ("index_1", "index_2")]
+    if axes[0] is None:
+        raise LookupError(f"{where}: no index_1")
     if "values" not in found:
         raise LookupError(f"{where}: no values")
     values = numbers(single(found, "values", where), f"{where} values")

@@ -11,7 +11,7 @@ import klayout.db as db
 from keel import config, layers, stack
 from keel.circuits import Diode, circuits
 from keel.characterise import deck, flop, grid, logic
-from keel.characterise.run import (SETTLED, Job, JobError, parse_arc, parse_leakage, parse_pins, parse_sweep,
+from keel.characterise.run import (RECORDS, SETTLED, Job, JobError, parse_arc, parse_leakage, parse_pins, parse_sweep,
                                    run_jobs)
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -138,6 +138,7 @@ class Plan:
 
 
 def run_all(plan, workers):
+    (plan.build / "characterise" / RECORDS).unlink(missing_ok=True)
     start = time.monotonic()
     texts = run_jobs(plan.jobs, plan.build / "characterise", workers)
     return texts, time.monotonic() - start

@@ -3,13 +3,19 @@ import dataclasses
 import math
 import os
 import pathlib
+import re
 import shutil
 import subprocess
+import threading
 
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 FIGURES = ("d", "s", "q", "i", "v", "c")
 # The output must end each window within this share of the swing from its rail.
 SETTLED = 0.01
+# Every run_jobs call appends one line a job to this file in its folder: name, kind, time points, CPU.
+RECORDS = "jobs.tsv"
+# ngspice prints this after every analysis in batch mode, a transient's count being its accepted time points.
+DATA_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 
 
 class JobError(Exception):
@@ -22,6 +28,7 @@ class Job:
     deck: str
     kind: str           # arc, pins, input or leakage
     cpu_seconds: float = 0.0
+    points: int = 0
 
 
 def environment():
@@ -49,6 +56,7 @@ def execute(job, folder):
         process.returncode = os.waitstatus_to_exitcode(status)
     job.cpu_seconds = usage.ru_utime + usage.ru_stime
     text = (folder / "job.log").read_text(errors="replace")
+    job.points = sum(int(rows) for rows in DATA_ROWS.findall(text))
     if process.returncode != 0:
         raise JobError(f"{job.name}: ngspice exited with {process.returncode} (see {folder / 'job.log'})")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
@@ -57,12 +65,24 @@ def execute(job, folder):
     return text
 
 
+_RECORDS_LOCK = threading.Lock()
+
+
+def record(jobs, folder):
+    lines = "".join(f"{job.name}\t{job.kind}\t{job.points}\t{job.cpu_seconds:.3f}\n" for job in jobs)
+    pathlib.Path(folder).mkdir(parents=True, exist_ok=True)
+    with _RECORDS_LOCK, open(pathlib.Path(folder) / RECORDS, "a") as file:
+        file.write(lines)
+
+
 def run_jobs(jobs, folder, workers):
-    """Every job in a pool of workers, each in folder/JOB_NAME. Returns the logs by job name."""
+    """Every job in a pool of workers, each in folder/JOB_NAME. Returns the logs by job name, and appends
+    the jobs' records to folder/RECORDS."""
     texts = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         for job, text in pool.map(lambda job: (job, execute(job, pathlib.Path(folder) / job.name)), jobs):
             texts[job.name] = text
+    record(jobs, folder)
     return texts
 
 

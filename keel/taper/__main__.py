@@ -11,7 +11,7 @@ from keel import netlist, stack
 from keel.cells import draw
 from keel.characterise import deck
 from keel.characterise.__main__ import CONFIG, ROOT, area, corners
-from keel.characterise.run import Job, JobError, run_jobs
+from keel.characterise.run import RECORDS, Job, JobError, run_jobs
 from keel.circuits import circuit
 from keel.taper import bench, c0, chain_report, chains, geometry, kpex, plots, score
 
@@ -194,6 +194,8 @@ def main(argv=None):
 
     corner_list = corners(CONFIG, list(CORNERS))
     folder = ROOT / "build" / "taper"
+    for stale in folder.rglob(RECORDS):
+        stale.unlink()
 
     # FIRST PASS
     groups = variants()

@@ -5,7 +5,7 @@ import pathlib
 import re
 
 from keel.characterise import deck
-from keel.characterise.run import Job, JobError, execute, records
+from keel.characterise.run import Job, JobError, records, run_jobs
 from keel.template import TEMPLATE
 
 # NODE SWING
@@ -344,7 +344,7 @@ def run(netlist_path, cell, name, make_deck, workdir, leak=None):
         text_deck, away = make_deck(text)
     except ValueError as error:
         raise JobError(f"{path.name}: {error}") from None
-    log = execute(Job(name, text_deck, "c0"), pathlib.Path(workdir) / name)
+    log = run_jobs([Job(name, text_deck, "c0")], workdir, 1)[name]
     return parse(log, name, away, leak)
 
 

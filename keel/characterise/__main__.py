@@ -152,7 +152,7 @@ def worst(per_state, edge, slews, loads):
              for j in range(len(loads))] for i in range(len(slews))]
 
 
-def arc_tables(per_state, sense, corner, slews, loads, job_name):
+def arc_tables(per_state, sense, corner, slews, loads, job_name, settle=None):
     vdd = corner["vdd"]
     tables = {}
     capacitance = {}
@@ -166,14 +166,16 @@ def arc_tables(per_state, sense, corner, slews, loads, job_name):
             for j, load in enumerate(loads):
                 figures = {name: values[i][j] for name, values in per_state[pick[i][j]][edge].items()}
                 target = vdd if out_rises else 0.0
-                if abs(figures["v"] - target) > SETTLED * vdd:
-                    raise JobError(f"{job_name}: output at {figures['v']:.3f} V, not settled at the end of the "
-                                   f"{'rising' if edge == 'r' else 'falling'} input's window at ({i}, {j})")
+                tolerance = deck.settle_tolerance(load, vdd)
+                if abs(figures["v"] - target) > tolerance:
+                    raise JobError(f"{job_name}: output {abs(figures['v'] - target) * 1e3:.3g} mV from its rail at the "
+                                   f"end of the {'rising' if edge == 'r' else 'falling'} input's window at ({i}, {j}), "
+                                   f"past the settle tolerance of {tolerance * 1e3:.3g} mV")
                 if figures["s"] < deck.LEAST_STEPS * figures["t"]:
                     raise JobError(f"{job_name}: output {direction} transition {figures['s'] * 1e12:.3f} ps spans "
                                    f"{figures['s'] / figures['t']:.1f} steps of {figures['t'] * 1e12:.4f} ps at ({i}, {j}), "
                                    f"fewer than {deck.LEAST_STEPS}")
-                window = deck.window_ns(slew_ns, load) * 1e-9
+                window = deck.window_ns(slew_ns, load, *(settle or (deck.SETTLE_NS, deck.SETTLE_NS_PER_PF))) * 1e-9
                 supplied = -figures["q"] - (-figures["i"]) * window
                 internal = vdd * supplied - (load * 1e-12 * vdd ** 2 if out_rises else 0.0)
                 delay[i].append(figures["d"] * 1e9)

@@ -6,19 +6,29 @@ from keel.characterise.grid import DELAY_THRESHOLD, SLEW_HIGH, SLEW_LOW
 START_NS = 0.1
 # The straight input ramp of a 20 % to 80 % slew s runs from rail to rail in s / 0.6.
 RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
-# Settling allowance after the ramp, in ns and in ns per pF of load. The bench checks that the
-# output has reached its rail by then, so a short allowance fails the job rather than the figure.
+# Each ramp is a PWL source of RAMP_PIECES equal straight pieces. Every corner is a breakpoint, so the
+# solver takes a point at each even at a coarse step, and the input's charge is resolved.
+RAMP_PIECES = 20
+
+# SETTLING
+# An edge's window is its ramp plus SETTLE_NS plus SETTLE_NS_PER_PF of load. The output must end it
+# within the settle tolerance of its rail: the level at which the charge still to move on the load and
+# on the cell's own output, OWN_PF, is worth ENERGY_BOUND_FJ, and never looser than SETTLED_SHARE of
+# the swing. A window too short fails the job, never the figure.
+# The numbers come from long-window runs of every logic cell at tt, ss and ff over the whole grid: the
+# slowest tail is the NOR3 of keel_hv_nor3_1 and keel_hv_spare_1 at ss, falling input at 5 ps, which needs
+# 0.66 ns at 1 fF, 1.72 ns at 15 fF and 11.83 ns at 120 fF.
 SETTLE_NS = 1.5
-SETTLE_NS_PER_PF = 200.0
+SETTLE_NS_PER_PF = 105.0
+ENERGY_BOUND_FJ = 0.1
+OWN_PF = 0.005
+SETTLED_SHARE = 0.01
 
 # TIME STEP
 # ngspice's meas interpolates linearly between time points, so an output edge that spans only a few
-# steps reads long. Each point runs first with a step of a twentieth of the input ramp (1 ps to 20 ps),
-# and again with a twentieth of its shorter output transition where that is the finer step. The input
-# is a PWL source, whose corners are always time points, so its own crossings are exact at any step.
-STEPS_PER_RAMP = 20
+# steps reads long. Each run goes first at the ceiling, LONGEST_STEP_NS, and again at a twentieth of the
+# shortest output transition that the first pass found, where that is the finer step.
 STEPS_PER_EDGE = 20
-SHORTEST_STEP_NS = 0.001
 LONGEST_STEP_NS = 0.02
 # A transition in the tables that spans fewer steps than this fails its job.
 LEAST_STEPS = 10
@@ -50,16 +60,35 @@ def header(title, netlist, corner, cell, port_list, diodes=False):
     ]
 
 
-def window_ns(slew, load):
-    return slew * RAMP_PER_SLEW + SETTLE_NS + SETTLE_NS_PER_PF * load
+def window_ns(slew, load, settle_ns=SETTLE_NS, settle_ns_per_pf=SETTLE_NS_PER_PF):
+    return slew * RAMP_PER_SLEW + settle_ns + settle_ns_per_pf * load
+
+
+def settle_tolerance(load, vdd):
+    """Volts from its rail at which an output into load (pF) counts as settled."""
+    charge_bound = ENERGY_BOUND_FJ * 1e-15 / vdd
+    return min(charge_bound / ((load + OWN_PF) * 1e-12), SETTLED_SHARE * vdd)
 
 
 def ps(value_ns):
     return f"{value_ns * 1000:.4f}p"
 
 
-def first_step_ns(slew):
-    return min(max(slew * RAMP_PER_SLEW / STEPS_PER_RAMP, SHORTEST_STEP_NS), LONGEST_STEP_NS)
+def ramp(start_ns, length_ns, first, second):
+    """Corners (ns, V) of a straight ramp from first to second in RAMP_PIECES equal pieces."""
+    return [(start_ns + length_ns * k / RAMP_PIECES, first + (second - first) * k / RAMP_PIECES)
+            for k in range(RAMP_PIECES + 1)]
+
+
+def pwl(corners, level):
+    """PWL values from time zero at level through the corners (ns, V), for an instance line or an alter."""
+    return " ".join([f"0 {level:g}", *(f"{ps(time)} {value:.6g}" for time, value in corners)])
+
+
+def pulse(start_ns, length_ns, back_ns, vdd, high_first=False):
+    """PWL values of a ramp at start_ns and its return at back_ns, each length_ns long, from 0 V (or vdd)."""
+    low, high = (vdd, 0.0) if high_first else (0.0, vdd)
+    return pwl(ramp(start_ns, length_ns, low, high) + ramp(back_ns, length_ns, high, low), low)
 
 
 def transition(name, node_name, vdd, rises, after_ns=None):
@@ -71,29 +100,28 @@ def transition(name, node_name, vdd, rises, after_ns=None):
             f"targ v({node_name}) val={second:g} {sense}=1{delay}")
 
 
-def stepped_transient(node_name, vdd, slew, stop_ns):
-    """Control lines of a transient whose step follows both the input ramp and the output edges.
+def stepped_transient(edges, vdd, stop_ns, indent=""):
+    """Control lines of a transient whose step follows the output edges.
 
-    The output must rise once and fall once in the run. The step used is left in the variable
-    'step', in seconds."""
-    return [
-        f"set step = {first_step_ns(slew) * 1e-9:.6e}",
-        f"tran $step {ps(stop_ns)} 0 $step",
-        transition("edge_r", node_name, vdd, True),
-        transition("edge_f", node_name, vdd, False),
-        f"let fine = edge_r / {STEPS_PER_EDGE}",
-        "if edge_f < edge_r",
-        f"  let fine = edge_f / {STEPS_PER_EDGE}",
-        "end",
-        "if fine < $step",
-        '  set step = "$&fine"',
-        f"  tran $step {ps(stop_ns)} 0 $step",
-        "end",
-    ]
+    edges lists (node, rises, after_ns) of every output edge of the run, each of which must happen. The
+    first pass runs at LONGEST_STEP_NS and the second, where it is finer, at a twentieth of the shortest of
+    them. The step used is left in the variable 'step', in seconds."""
+    lines = [f"set step = {LONGEST_STEP_NS * 1e-9:.6e}", f"tran $step {ps(stop_ns)} 0 $step"]
+    for index, (node_name, rises, after_ns) in enumerate(edges):
+        lines.append(transition(f"edge{index}", node_name, vdd, rises, after_ns))
+    lines.append(f"let fine = edge0 / {STEPS_PER_EDGE}")
+    for index in range(1, len(edges)):
+        lines += [f"if edge{index} / {STEPS_PER_EDGE} < fine", f"  let fine = edge{index} / {STEPS_PER_EDGE}", "end"]
+    lines += ["if fine < $step", '  set step = "$&fine"', f"  tran $step {ps(stop_ns)} 0 $step", "end"]
+    return [indent + line for line in lines]
 
 
-def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads, diodes=False):
+def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads, diodes=False, settle=None,
+             fixed_step_ns=None):
     """One arc, both input edges, every side state and grid point, in one ngspice run.
+
+    settle gives the window's allowance (ns, ns per pF) where it is not the characteriser's, and
+    fixed_step_ns a single pass at that ceiling in place of the output-edge rule, for a reference deck.
 
     Each run prints 'keel STATE I J', the time step in seconds and twelve figures: for the rising
     and then the falling input, the 50 % delay, the 20 % to 80 % output transition, the supply
@@ -104,7 +132,7 @@ def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads,
                    netlist, corner, cell, port_list, diodes)
     # Every other input has a level in each side state. The cell's other outputs are left free.
     inputs = [port for port in port_list if port in sides[0][0]]
-    lines.append(f"VIN {node(pin)} 0 pwl(0 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0)")
+    lines.append(f"VIN {node(pin)} 0 pwl({pulse(START_NS, 0.1, 0.3, 0.0)})")
     for name in inputs:
         lines.append(f"V{name} {node(name)} 0 dc 0")
     lines.append(f"CL {node(output)} 0 1f")
@@ -116,15 +144,19 @@ def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads,
         rises = sense == "positive_unate"
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                ramp = slew * RAMP_PER_SLEW
-                window = window_ns(slew, load)
+                length = slew * RAMP_PER_SLEW
+                window = window_ns(slew, load, *(settle or (SETTLE_NS, SETTLE_NS_PER_PF)))
                 t0, t1 = START_NS, START_NS + window
                 t2 = t1 + window
                 lines += [
                     f"alter CL capacitance = {load * 1e-12:.6e}",
-                    f"alter @VIN[pwl] = [ 0 0 {ps(t0)} 0 {ps(t0 + ramp)} {vdd:g} {ps(t1)} {vdd:g} {ps(t1 + ramp)} 0 ]",
-                    *stepped_transient(node(output), vdd, slew, t2 + 0.01),
+                    f"alter @VIN[pwl] = [ {pulse(t0, length, t1, vdd)} ]",
                 ]
+                if fixed_step_ns is None:
+                    lines += stepped_transient([(node(output), rises, None), (node(output), not rises, None)],
+                                               vdd, t2 + 0.01)
+                else:
+                    lines += [f"set step = {fixed_step_ns * 1e-9:.6e}", f"tran $step {ps(t2 + 0.01)} 0 $step"]
                 names = []
                 for edge, (start, end) in (("r", (t0, t1)), ("f", (t1, t2))):
                     input_dir = "rise" if edge == "r" else "fall"

@@ -1,6 +1,6 @@
 import itertools
 
-from keel.verilog import Parser, support
+from keel.function import Parser, support
 
 
 def evaluate(tree, values):

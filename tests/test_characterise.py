@@ -168,11 +168,21 @@ def test_worst_side_state_in_both_orders(delays, expected):
     assert tables["cell_fall"] == [[0.03, 0.03], [0.03, 0.03]]
 
 
-def test_unsettled_output_fails():
+@pytest.mark.parametrize("share, settles", [(0.99, True), (1.01, False)])
+def test_output_just_inside_and_past_the_settle_tolerance(share, settles):
     states = per_state((1e-11,))
-    states[0]["f"]["v"][1][1] = 3.2
-    with pytest.raises(JobError, match="not settled"):
+    states[0]["f"]["v"][1][1] = 3.3 - share * deck.settle_tolerance(LOADS[1], 3.3)
+    if settles:
         arc_tables(states, "negative_unate", TT, SLEWS, LOADS, "job")
+    else:
+        with pytest.raises(JobError, match="past the settle tolerance of 2.02 mV"):
+            arc_tables(states, "negative_unate", TT, SLEWS, LOADS, "job")
+
+
+@pytest.mark.parametrize("load, vdd, millivolts", [(0.12, 3.0, 0.2667), (0.001, 3.3, 5.051), (0.015, 3.6, 1.389)])
+def test_settle_tolerance_is_the_energy_bound(load, vdd, millivolts):
+    # 0.1 fJ over the load and the cell's own 5 fF at vdd
+    assert deck.settle_tolerance(load, vdd) * 1e3 == pytest.approx(millivolts, rel=1e-3)
 
 
 @pytest.mark.parametrize("steps", [9.99, 10.01])
@@ -203,21 +213,44 @@ def test_ngspice_error_fails_the_job(tmp_path):
         execute(job, tmp_path / "broken")
 
 
-def test_deck_ramp_matches_the_slew():
+def test_deck_ramps_are_twenty_equal_pieces():
     text = deck.arc_deck("keel_hv_inv_1", "inv.spice", ["A", "Y", "VDD", "VSS"], TT, "A", "Y",
                          [({}, "negative_unate")], (0.06,), (0.001,))
-    ramp = [row for row in text.splitlines() if row.startswith("alter @VIN[pwl]")][0].split()
-    assert ramp[6:10] == ["100.0000p", "0", "200.0000p", "3.3"]
-    assert math.isclose(0.06 * deck.RAMP_PER_SLEW, 0.1)
+    values = [row for row in text.splitlines() if row.startswith("alter @VIN[pwl]")][0].split()[4:-1]
+    corners = [(float(time.rstrip("p")) * 1e-3, float(level)) for time, level in zip(values[2::2], values[3::2])]
+    rise, fall = corners[:21], corners[21:]
+    # 0.06 ns of 20 % to 80 % is a 0.1 ns ramp from rail to rail
+    assert rise[0] == (0.1, 0.0) and rise[-1] == pytest.approx((0.2, 3.3))
+    assert fall[0][1] == pytest.approx(3.3) and fall[-1][1] == 0.0
+    window = deck.window_ns(0.06, 0.001)
+    assert fall[0][0] == pytest.approx(0.1 + window, abs=1e-7)
+    for ramp in (rise, fall):
+        times = [time for time, _ in ramp]
+        pieces = [later - earlier for earlier, later in zip(times, times[1:])]
+        assert len(pieces) == deck.RAMP_PIECES and max(pieces) - min(pieces) < 2e-7
+        levels = [level for _, level in ramp]
+        assert [later - earlier for earlier, later in zip(levels, levels[1:])] == pytest.approx([(levels[-1] - levels[0]) / 20] * 20)
+    # ngspice's alter keeps the instance line's number of values
+    instance = [row for row in text.splitlines() if row.startswith("VIN ")][0]
+    assert len(instance.split()) - 3 == len(values)
+
+
+def test_first_pass_runs_at_the_ceiling():
+    text = deck.arc_deck("keel_hv_inv_1", "inv.spice", ["A", "Y", "VDD", "VSS"], TT, "A", "Y",
+                         [({}, "negative_unate")], (0.005,), (0.001,))
+    assert "set step = 2.000000e-11" in text.splitlines()
+    reference = deck.arc_deck("keel_hv_inv_1", "inv.spice", ["A", "Y", "VDD", "VSS"], TT, "A", "Y",
+                              [({}, "negative_unate")], (0.005,), (0.001,), settle=(1.5, 200.0), fixed_step_ns=0.00025)
+    assert "set step = 2.500000e-13" in reference.splitlines() and "let fine" not in reference
 
 
 def test_stepped_transient_resolves_a_short_output_edge(tmp_path):
-    """An RC node driven by a near step rises and falls with 20 % to 80 % in tau ln 4. A 0.3 ns slew
-    gives a first step of 20 ps, longer than the edge, so only the second run can measure it."""
+    """An RC node driven by a near step rises and falls with 20 % to 80 % in tau ln 4. The first pass at
+    20 ps is longer than the edge, so only the second run can measure it."""
     tau = 10e-12
     body = ["* stepped transient on an RC node", "VIN a 0 pwl(0 0 100p 0 100.1p 3.3 600p 3.3 600.1p 0)",
             "R1 a y 10k", f"C1 y 0 {tau / 10e3:g}", ".control",
-            *deck.stepped_transient("y", 3.3, 0.3, 1.2),
+            *deck.stepped_transient([("y", True, None), ("y", False, None)], 3.3, 1.2),
             deck.transition("rise", "y", 3.3, True), deck.transition("fall", "y", 3.3, False),
             'echo "keel $step $&rise $&fall"', ".endc", ".end"]
     step, rise, fall = records(execute(Job("rc", "\n".join(body) + "\n", "arc"), tmp_path / "rc"), "rc", 3)[0]
@@ -228,9 +261,20 @@ def test_stepped_transient_resolves_a_short_output_edge(tmp_path):
     assert fall == pytest.approx(tau * math.log(4), rel=0.01)
 
 
-@pytest.mark.parametrize("slew, step", [(0.005, 0.001), (0.06, 0.005), (3.0, 0.02)])
-def test_first_step_follows_the_ramp_within_its_bounds(slew, step):
-    assert deck.first_step_ns(slew) == pytest.approx(step)
+@pytest.mark.parametrize("first, second", [(30e-12, 20e-12), (20e-12, 30e-12)])
+def test_second_pass_follows_the_shorter_edge_in_both_orders(tmp_path, first, second):
+    """Two RC nodes of different time constants; the step is a twentieth of the shorter edge's first-pass reading."""
+    body = ["* two RC nodes", "VIN a 0 pwl(0 0 100p 0 100.1p 3.3 2n 3.3 2.0001n 0)",
+            "R1 a y 10k", f"C1 y 0 {first / 10e3:g}", "R2 a z 10k", f"C2 z 0 {second / 10e3:g}", ".control",
+            *deck.stepped_transient([("y", True, None), ("z", False, None)], 3.3, 3.0),
+            deck.transition("y_rise", "y", 3.3, True), deck.transition("z_fall", "z", 3.3, False),
+            'echo "keel $step $&y_rise $&z_fall"', ".endc", ".end"]
+    step, rise, fall = records(execute(Job("rc", "\n".join(body) + "\n", "arc"), tmp_path / "rc"), "rc", 3)[0]
+    shorter, longer = sorted((first * math.log(4), second * math.log(4)))
+    assert rise == pytest.approx(first * math.log(4), rel=0.01)
+    assert fall == pytest.approx(second * math.log(4), rel=0.01)
+    # the first pass reads each edge at the 20 ps ceiling, within 15 % here
+    assert step == pytest.approx(shorter / 20, rel=0.15) and step < 0.8 * longer / 20
 
 
 # CORNERS

@@ -13,8 +13,8 @@ RAMP_PIECES = 20
 # SETTLING
 # An edge's window is its ramp plus SETTLE_NS plus SETTLE_NS_PER_PF of load. The output must end it
 # within the settle tolerance of its rail: the level at which the charge still to move on the load and
-# on the cell's own output, OWN_PF, is worth ENERGY_BOUND_FJ, and never looser than SETTLED_SHARE of
-# the swing. A window too short fails the job, never the figure.
+# on the cell's own output, OWN_PF, is worth ENERGY_BOUND_FJ. A window too short fails the job, never
+# the figure.
 # The numbers come from long-window runs of every logic cell at tt, ss and ff over the whole grid: the
 # slowest tail is the NOR3 of keel_hv_nor3_1 and keel_hv_spare_1 at ss, falling input at 5 ps, which needs
 # 0.66 ns at 1 fF, 1.72 ns at 15 fF and 11.83 ns at 120 fF.
@@ -22,7 +22,6 @@ SETTLE_NS = 1.5
 SETTLE_NS_PER_PF = 105.0
 ENERGY_BOUND_FJ = 0.1
 OWN_PF = 0.005
-SETTLED_SHARE = 0.01
 
 # TIME STEP
 # ngspice's meas interpolates linearly between time points, so an output edge that spans only a few
@@ -66,8 +65,7 @@ def window_ns(slew, load, settle_ns=SETTLE_NS, settle_ns_per_pf=SETTLE_NS_PER_PF
 
 def settle_tolerance(load, vdd):
     """Volts from its rail at which an output into load (pF) counts as settled."""
-    charge_bound = ENERGY_BOUND_FJ * 1e-15 / vdd
-    return min(charge_bound / ((load + OWN_PF) * 1e-12), SETTLED_SHARE * vdd)
+    return ENERGY_BOUND_FJ * 1e-15 / vdd / ((load + OWN_PF) * 1e-12)
 
 
 def ps(value_ns):

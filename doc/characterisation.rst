@@ -71,7 +71,7 @@ Every input-to-output arc is its own job, with the other inputs at the levels un
 
 We take the input capacitance of a cell with no output quasi-statically, because a transient through the kit's dantenna stalls in ngspice. The model's current steps at -3 vt, where it changes from the forward branch to the reverse one with its soft breakdown term (nbv = 48.9), and its 0.7 us transit time turns that step into charge. At tt a 0.5 ns ramp took 5.8 million time points and gave a falling-edge charge 32 times under the rising one's, and at ss the run was stopped after ten minutes. For a quasi-static model the integrated capacitance is the charge that an edge would draw.
 
-The thresholds (50 % for delays, 20 % and 80 % for transitions) are set once in keel/characterise/grid.py, and both the decks and the Liberty header take them from there. The input is a straight ramp from rail to rail in slew / 0.6, so its 20 % to 80 % time is the table's slew, as ``signoff`` assumes by default. Each job applies a rising and then a falling input edge at every grid point, in one transient per point. Each edge has a window of the ramp plus 1.5 ns plus 200 ns per pF of load, and a job fails unless the output is within 1 % of its rail at the end of every window.
+The thresholds (50 % for delays, 20 % and 80 % for transitions) are set once in keel/characterise/grid.py, and both the decks and the Liberty header take them from there. The input is a straight ramp from rail to rail in slew / 0.6, so its 20 % to 80 % time is the table's slew, as ``signoff`` assumes by default. Each job applies a rising and then a falling input edge at every grid point, in one transient per point. Each edge has a window of the ramp plus 1.5 ns plus 105 ns per pF of load, and a job fails unless the output has settled at the end of every window (Time step, below).
 
 Flip-flops
 ~~~~~~~~~~
@@ -91,13 +91,15 @@ The setup and hold brackets are centred on the race that the reference run measu
 Time step
 ~~~~~~~~~
 
-ngspice's meas interpolates linearly between the time points of the run, and the cells take a step close to the largest allowed through a smooth edge. An output edge that spans only two or three steps therefore reads long. With a step set by the input ramp alone, keel_hv_buf_1 at tt (0.3 ns, 3 fF) had a 46.44 ps rise transition in the Liberty against 41.69 ps from a fixed 0.25 ps step, and the arcs check of ``signoff run`` failed the same point at ff. The step of every point is therefore set by both edges:
+ngspice's meas interpolates linearly between the time points of the run, and the cells take a step close to the largest allowed through a smooth edge. An output edge that spans only two or three steps therefore reads long. With a step set by the input ramp alone, keel_hv_buf_1 at tt (0.3 ns, 3 fF) had a 46.44 ps rise transition in the Liberty against 41.69 ps from a fixed 0.25 ps step. A step set by the input ramp is also the costly one: it ran the whole window of the sharpest slews at 1 ps or less, where the output edge is 95 to 680 ps long. The step of every point therefore follows the output edge (keel/characterise/deck.py, ``stepped_transient``):
 
-- The point runs first with a step of a twentieth of the input ramp, at least 1 ps and at most 20 ps. The input is a PWL source, whose corners are always time points, so the input's own crossings are exact at any step.
-- Where a twentieth of the shorter of the two measured output transitions is finer, the point runs again with that step, and the figures are taken from the second run.
+- The input ramp is a PWL source of 20 equal straight pieces. Every corner is a breakpoint, so ngspice takes at least 20 points on the ramp at any step, and the charge drawn by the input is resolved.
+- The point runs first at the 20 ps ceiling. Where a twentieth of the shorter of the two measured output transitions is finer, the point runs again with that step, and the figures are taken from the second run.
 - A job fails if any transition in its tables spans fewer than 10 steps. The step of every point is printed with its figures, so the check reads what was run.
 
-Ten steps keep the interpolation error well under 1 %: the buf_1 point above reads 41.94 ps with eight steps (5 ps) and 41.70 ps with twenty (2 ps). The taper study's decks use the same rule, through keel/characterise/deck.py (``stepped_transient``).
+Each window ends on a settle tolerance taken from the energy bound: the output must be within 0.1 fJ / (vdd (C_L + 5 fF)) of its rail, the level at which the charge still to move on the load and on the cell's own output is worth 0.1 fJ. That is 0.27 mV at 120 fF and 3.0 V, and 5.1 mV at 1 fF and 3.3 V. The window's allowance after the ramp, 1.5 ns plus 105 ns per pF, comes from long-window runs of every logic cell over the whole grid at tt, ss and ff, which recorded the last time the output lay outside the tolerance. The slowest tail is the NOR3 (keel_hv_nor3_1 and the NOR3 of keel_hv_spare_1) at ss with a 5 ps falling input, which needs 0.66 ns at 1 fF, 1.72 ns at 15 fF and 11.83 ns at 120 fF. The constant part is longer than the output needs, because the inner nodes of a stack keep drifting after the output has settled: with an allowance of 0.8 ns plus 105 ns per pF, the keel_hv_nor3_1 C to Y rise delay at ss (5 ps, 1 fF) read 122.3 ps against 123.3 ps with the earlier 1.7 ns window, and its fall energy was 0.5 fJ lower. The earlier check passed with 1 % of the swing still to come, up to 10.8 fJ at ss and 120 fF (review R26).
+
+The taper study's gate and chain benches and the flip-flop's CLK to Q deck use the same rule.
 
 Energy
 ~~~~~~

@@ -1,6 +1,6 @@
 PYTHON ?= .venv/bin/python
 
-.PHONY: all cells check-taper extract lib study views block signoff unit test clean
+.PHONY: all cells check-taper extract lib study step-reference views block signoff unit test clean
 
 all: $(PYTHON)
 	$(MAKE) cells
@@ -29,6 +29,9 @@ lib: $(PYTHON)
 
 study: $(PYTHON)
 	$(PYTHON) -m keel.taper
+
+step-reference: $(PYTHON)
+	$(PYTHON) -m keel.characterise.reference $(ARGS)
 
 # A pick that did not move keeps its file time, so the layouts drawn from it stay current for check-taper.
 views:

@@ -14,6 +14,8 @@ On a fresh machine two commands do all the set-up and the work:
 | `make extract` | `signoff extract signoff/keel_hv.toml`, the netlists with parasitics in build/extracted/ (part of `make`) |
 | `make lib` | characterises every cell at tt, ss and ff with ngspice into build/lib/ (the flip-flop's CLK to Q, setup, hold and pulse width by bisection), and writes the Verilog models with delays and timing checks (part of `make`) |
 | `make study` | draws and extracts every taper variant (alpha 1, 0.9, 0.85, 0.8, 0.7 of each stack) through build/taper/taper_study.toml, benches each input position at tt and ss into the rated load, scores every alpha, bisects over the drawn chains for the smallest alpha whose worst score is at most 5 % above the untapered chain's, runs the bare chains of the first pass's alphas and each pick (C_0 against equation (3), the load categories over C_L/C_0 from r = 0.02, the plateau voltage against (A.4), and klayout-pex beside Magic on one chain), and writes build/taper/taper_results.rst with its plots and build/taper/alpha.toml, each chain's picked alpha (part of `make`) |
+| `make step-reference` | runs the characteriser's arcs against decks at a fixed 0.25 ps step over the long windows of the earlier rule, over the whole grid of keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt and ss, into build/step_reference/ (not part of `make`; run it whenever the step rule changes) |
+| `python -m keel.characterise.records OLD NEW` | time points and ngspice CPU of every job of `make lib` and `make study`, from the job records (jobs.tsv) of two build folders, old over new |
 | `make block` | places and routes the demonstrator block with OpenROAD-flow-scripts into build/block/ (part of `make`) |
 | `make views` | copies the built schematics, Verilog, LEF and Liberty into cells/, lef/ and lib/, the study's report into doc/ and its pick into keel/alpha.toml, for committing |
 | `make clean` | removes build/ except the tool venv |

@@ -111,7 +111,7 @@ class Case:
     """One arc at one corner on a part of the grid, as a job of the characteriser's own deck and a job of
     the reference deck."""
 
-    def __init__(self, netlist, corner, cell, pin, output, slews, loads, label):
+    def __init__(self, netlist, corner, cell, pin, output, slews, loads, label=None):
         circuit = circuits().get(cell)
         if circuit is None:
             raise ValueError(f"{cell}: not a cell of keel/circuits.py")
@@ -130,7 +130,7 @@ class Case:
 
         self.corner, self.slews, self.loads = corner, tuple(slews), tuple(loads)
         self.arc = f"{corner['name']}/{cell}/{pin}_{output}"
-        self.name = f"{self.arc}/{label}"
+        self.name = f"{self.arc}/{label}" if label else self.arc
         arguments = (cell, netlist.resolve(), port_list, corner, pin, output, self.sides, self.slews, self.loads, diodes)
         self.new = Job(f"{self.name}/new", deck.arc_deck(*arguments), "arc")
         self.reference = Job(f"{self.name}/reference",
@@ -204,9 +204,10 @@ def main(argv=None):
 
     arcs = [tuple(arc) for arc in options.arc] if options.arc else list(ARCS)
     slews, loads = grid.check_grid(grid.SLEWS_NS, grid.LOADS_PF)
-    cases = [Case(options.build / "extracted" / f"{cell}.spice", corner, cell, pin, output, (slew,), loads,
-                  f"slew_{slew:g}")
-             for corner in corners(options.config, options.corners) for cell, pin, output in arcs for slew in slews]
+    # One job a side for each arc, as make lib runs it: a job whose last point ends in an aborted transient
+    # fails, where one with the same point inside its sweep does not.
+    cases = [Case(options.build / "extracted" / f"{cell}.spice", corner, cell, pin, output, slews, loads)
+             for corner in corners(options.config, options.corners) for cell, pin, output in arcs]
     folder = options.build / FOLDER
     start = time.monotonic()
     deviations = run(cases, folder, options.workers)

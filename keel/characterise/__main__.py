@@ -10,7 +10,7 @@ import klayout.db as db
 
 from keel import config, layers, stack
 from keel.circuits import Diode, circuits
-from keel.characterise import deck, flop, grid, logic
+from keel.characterise import deck, flop, grid, idle, logic
 from keel.characterise.run import (RECORDS, SETTLED, Job, JobError, parse_arc, parse_leakage, parse_pins, parse_sweep,
                                    run_jobs)
 
@@ -107,14 +107,22 @@ class Plan:
                 self.jobs.append(job)
             return
         diodes = any(isinstance(device, Diode) for device in circuit.devices)
+        # A cell of several gates runs each arc on its own gate's netlist, the other gates held idle.
+        gate_netlists = {}
+        if circuit.inputs and circuit.outputs:
+            gate_netlists = idle.write(path, name, circuit.function, circuit.inputs,
+                                       self.build / "characterise" / "gates")
         for output, text in circuit.function.items():
             for pin in circuit.inputs:
                 sides = logic.sensitising(text, circuit.inputs, pin)
                 if not sides:
                     continue
-                job = Job(f"{corner['name']}/{name}/{pin}_{output}",
-                          deck.arc_deck(name, path, port_list, corner, pin, output, sides, self.slews, self.loads,
-                                        diodes), "arc")
+                job_name = f"{corner['name']}/{name}/{pin}_{output}"
+                if output in gate_netlists:
+                    idle.check_sides(sides, circuit.function, circuit.inputs, output, job_name)
+                job = Job(job_name,
+                          deck.arc_deck(name, gate_netlists.get(output, path), port_list, corner, pin, output, sides,
+                                        self.slews, self.loads, diodes), "arc")
                 job.arc = (name, pin, output, sides, corner)
                 self.jobs.append(job)
         if circuit.outputs and not circuit.inputs:

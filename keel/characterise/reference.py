@@ -218,7 +218,7 @@ def main(argv=None):
         f"at {', '.join(options.corners)}, whole grid",
         f"Reference: fixed {REFERENCE_STEP_NS * 1e3:g} ps step, windows of {REFERENCE_SETTLE[0]:g} ns plus "
         f"{REFERENCE_SETTLE[1]:g} ns/pF; new: the characteriser's own deck.",
-        f"{len(cases) * 2} ngspice jobs on {options.workers} workers, wall {wall:.1f} s."])
+        f"{len(cases) * 2} ngspice jobs, {options.workers} workers, wall {wall:.1f} s."])
     (folder / REPORT).write_text(text)
     print(text, end="")
     return 0 if all(deviation.passes for deviation in deviations) else 1

@@ -18,8 +18,15 @@ TT = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25}
 
 
 # FIGURE LINES
-def log(step=5e-13, figures=(1.6e-10, 1.3e-10, 3.7e-10, 3.7e-10, 5e-15, -2e-15), fallen=0.0, risen=3.3):
-    return "Note: x\nkeel " + " ".join(str(value) for value in (step, *figures, fallen, risen)) + "\n"
+def log(step=5e-13, figures=(1.6e-10, 1.3e-10, 3.7e-10, 3.7e-10, 5e-15, -2e-15), fallen=0.0, risen=3.3,
+        probe_risen=3.3, probe_fallen=0.0):
+    values = (step, *figures, fallen, risen, probe_risen, probe_fallen)
+    return "Note: x\nkeel " + " ".join(str(value) for value in values) + "\n"
+
+
+# Settle tolerances at 3.3 V: 0.1 fJ over Y's 30 fF bound plus 5 fF, and over the probe's 5 fF plus 5 fF
+OUTPUT_V = 0.1e-15 / 3.3 / 35e-15
+PROBE_V = 0.1e-15 / 3.3 / 10e-15
 
 
 def energies(short_circuit, lead=-2e-15):
@@ -52,8 +59,14 @@ def test_energy_just_past_zero():
     (log().replace("3.7e-10 3.7e-10", "3.7e-10"), "garbled"),
     (log().replace("1.6e-10", "nan"), "not finite"),
     (log().replace("1.3e-10", "1.3e-1x"), "not a number"),
-    (log(fallen=0.034), "not settled at the end of its fall"),
-    (log(risen=3.266), "not settled at the end of its rise"),
+    (log(fallen=1.01 * OUTPUT_V), "Y 0.874 mV from its rail at the end of its fall, past the settle tolerance of "
+                                  "0.866 mV"),
+    (log(fallen=-1.01 * OUTPUT_V), "Y 0.874 mV from its rail at the end of its fall"),
+    (log(risen=3.3 - 1.01 * OUTPUT_V), "Y 0.874 mV from its rail at the end of its rise"),
+    (log(probe_risen=3.3 - 1.01 * PROBE_V), "the probe's output 3.06 mV from its rail at the end of its rise, past "
+                                            "the settle tolerance of 3.03 mV"),
+    (log(probe_fallen=1.01 * PROBE_V), "the probe's output 3.06 mV from its rail at the end of its fall"),
+    (log().replace(" 3.3 0.0\n", " 3.3\n"), "garbled"),
     (log(figures=(1.6e-10, -1e-12, 3.7e-10, 3.7e-10, 5e-15, 0)), "delay_other_ns is -1e-12 s, not positive"),
     (energies(-5e-15), "short_circuit_fj is -5 fJ, negative"),
     (energies("nan"), "not finite"),
@@ -68,7 +81,10 @@ def test_missing_or_garbled_output_fails(text, message):
 
 
 def test_settled_just_inside_passes():
-    bench.parse(log(fallen=0.032, risen=3.268, step=3.7e-11), "job", 3.3)
+    assert deck.settle_tolerance(bench.WINDOW_LOAD_PF, 3.3) == pytest.approx(OUTPUT_V)
+    assert deck.settle_tolerance(bench.WIRE_F * 1e12, 3.3) == pytest.approx(PROBE_V)
+    bench.parse(log(fallen=0.99 * OUTPUT_V, risen=3.3 - 0.99 * OUTPUT_V, probe_risen=3.3 - 0.99 * PROBE_V,
+                    probe_fallen=0.99 * PROBE_V, step=3.7e-11), "job", 3.3)
 
 
 # PROBE INVERTER
@@ -90,15 +106,17 @@ def test_bad_load_inverter_fails(edit, message):
 
 
 # DECKS
+# Windows of 33.3333 ps of ramp plus 1.5 ns plus 105 ns/pF of 30 fF, 4.6833 ns, from 100 ps
 @pytest.mark.parametrize("cell, kind, chain, other, time, source, window", [
-    ("keel_hv_nand3_1_a085", "nmos", "d_f", "d_r", "fall_time", "VSN", "from=100.0000p to=7633.3333p"),
-    ("keel_hv_nor3_1_a085", "pmos", "d_r", "d_f", "rise_time", "VSP", "from=7633.3333p to=15166.6667p"),
+    ("keel_hv_nand3_1_a085", "nmos", "d_f", "d_r", "fall_time", "VSN", "from=100.0000p to=4783.3333p"),
+    ("keel_hv_nor3_1_a085", "pmos", "d_r", "d_f", "rise_time", "VSP", "from=4783.3333p to=9466.6667p"),
 ])
 def test_deck_takes_the_chain_edge(cell, kind, chain, other, time, source, window):
     text = bench.gate_deck(circuit(cell), kind, "cell.spice", "inv.spice", "probe.spice",
                            ["A", "B", "C", "Y", "VDD", "VSS"], TT, "B", 0.02)
     lines = text.splitlines()
-    assert f'echo "keel $step $&{chain} $&{other} $&{time} $&fall_time $&e_sc $&e_lead $&v_f $&v_r"' in lines
+    assert (f'echo "keel $step $&{chain} $&{other} $&{time} $&fall_time $&e_sc $&e_lead $&v_f $&v_r $&p_f $&p_r"'
+            in lines)
     assert "let lead_n = (i(VSN) + abs(i(VSN))) / 2" in lines and "let lead_p = (i(VSP) + abs(i(VSP))) / 2" in lines
     assert "let smaller = (lead_n + lead_p - abs(lead_n - lead_p)) / 2" in lines
     assert f"meas tran q_sc integ smaller {window}" in lines
@@ -106,6 +124,40 @@ def test_deck_takes_the_chain_edge(cell, kind, chain, other, time, source, windo
     assert f"meas tran q_lead integ i({source}) {window}" in lines
     assert "let e_lead = 3.3 * q_lead" in lines
     assert "VA n_A 0 dc 3.3" in text or "VA n_A 0 dc 0" in text
+    assert "meas tran v_f find v(n_Y) at=4783.3333p" in lines and "meas tran v_r find v(n_Y) at=9466.6667p" in lines
+    assert "meas tran p_f find v(load0) at=4783.3333p" in lines and "meas tran p_r find v(load0) at=9466.6667p" in lines
+
+
+def test_deck_steps_on_both_edges_of_y():
+    text = bench.gate_deck(circuit("keel_hv_nand3_1_a085"), "nmos", "cell.spice", "inv.spice", "probe.spice",
+                           ["A", "B", "C", "Y", "VDD", "VSS"], TT, "B", 0.02)
+    lines = text.splitlines()
+    # 20-piece ramps up at 100 ps and down at 4783.3333 ps, each 33.3333 ps long
+    assert f"VIN n_B 0 pwl({deck.pulse(0.1, 0.02 / 0.6, 0.1 + 0.02 / 0.6 + 4.65, 3.3)})" in lines
+    values = text.split("VIN n_B 0 pwl(")[1].split(")")[0].split()
+    assert len(values) == 2 * (1 + 2 * (deck.RAMP_PIECES + 1))
+    assert values[2:6] == ["100.0000p", "0", "101.6667p", "0.165"]
+    assert values[-4:] == ["4815.0000p", "0.165", "4816.6667p", "0"]
+    control = lines[lines.index(".control"):]
+    transient = deck.stepped_transient([("n_Y", False, None), ("n_Y", True, None)], 3.3, 9.4766667)
+    start = control.index(transient[0])
+    assert control[start - 1] == "option method=gear"
+    assert control[start:start + len(transient)] == transient
+    assert "meas tran edge0 trig v(n_Y) val=2.64 fall=1 targ v(n_Y) val=0.66 fall=1" in transient
+    assert "meas tran edge1 trig v(n_Y) val=0.66 rise=1 targ v(n_Y) val=2.64 rise=1" in transient
+    assert "tran $step 9476.6667p 0 $step" in transient
+
+
+def test_reference_deck_runs_one_fixed_step():
+    text = bench.gate_deck(circuit("keel_hv_nand3_1_a085"), "nmos", "cell.spice", "inv.spice", "probe.spice",
+                           ["A", "B", "C", "Y", "VDD", "VSS"], TT, "B", 0.02, settle=(1.5, 200.0),
+                           fixed_step_ns=0.00025)
+    lines = text.splitlines()
+    # the old window: 33.3333 ps plus 1.5 ns plus 200 ns/pF of 30 fF
+    assert [line for line in lines if line.startswith("tran ")] == ["tran $step 15176.6667p 0 $step"]
+    assert "set step = 2.500000e-13" in lines
+    assert "option method=gear" not in lines and not any(line.startswith("meas tran edge") for line in lines)
+    assert "meas tran q_sc integ smaller from=100.0000p to=7633.3333p" in lines
 
 
 # EDGE OF THE CHAIN (review R9)
@@ -118,7 +170,7 @@ def plain(build, name, pin, slew):
                            deck.ports((build / "extracted" / f"{name}.spice").read_text(), name), TT, pin, slew)
     head = text[:text.index(".control")]
     vdd = TT["vdd"]
-    stop = deck.START_NS + 2 * deck.window_ns(slew, bench.WINDOW_LOAD_PF) + 0.01
+    stop = deck.START_NS + 2 * deck.window_ns(slew, bench.WINDOW_LOAD_PF, *bench.SETTLE) + 0.01
     lines = [head.rstrip("\n"), f".tran 0.5p {stop:.4f}n 0 0.5p",
              f".meas tran fall trig v(n_{pin}) val={vdd / 2:g} rise=1 targ v(n_Y) val={vdd / 2:g} fall=1",
              f".meas tran rise trig v(n_{pin}) val={vdd / 2:g} fall=1 targ v(n_Y) val={vdd / 2:g} rise=1",

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from keel.characterise import deck
-from keel.characterise.run import Job, JobError, execute
+from keel.characterise.run import Job, JobError, execute, records
 from keel.taper import chains
 from keel.taper.__main__ import extract
 from conftest import corner
@@ -424,22 +424,46 @@ def test_bad_netlist_fails(edit, message):
 def test_deck_holds_the_far_and_near_rails_without_uic():
     nand = chains.region1_deck(chains.wiring(NAND_NETLIST, NAND), "cell.spice", TT, 20.0)
     assert ".ic v(n_Y)=3.3 v(x1.n0)=0 v(x1.n1)=0" in nand and "uic" not in nand.lower()
-    assert "VA n_A 0 pwl(0 0 100.0000p 0 133.3333p 3.3)" in nand
     assert "CL n_Y 0 2.000000e-14" in nand and "wrdata region1.txt v(x1.n1) v(n_Y)" in nand
     assert "meas tran edge trig v(n_Y) val=2.97 fall=1 targ v(n_Y) val=0.33 fall=1" in nand
     nor = chains.region1_deck(chains.wiring(NOR_NETLIST, NOR), "cell.spice", TT, 20.0)
     assert ".ic v(n_Y)=0 v(x1.p0)=3.3 v(x1.p1)=3.3" in nor
-    assert "VC n_C 0 pwl(0 3.3 100.0000p 3.3 133.3333p 0)" in nor
     assert "meas tran edge trig v(n_Y) val=0.33 rise=1 targ v(n_Y) val=2.97 rise=1" in nor
+
+
+def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
+    # The run stops 100 ps plus 33.3333 ps of ramp plus 0.6 ns plus 150 ns/pF of 20 fF after time zero.
+    nand = chains.region1_deck(chains.wiring(NAND_NETLIST, NAND), "cell.spice", TT, 20.0).splitlines()
+    for name in ("A", "B", "C"):
+        line = f"V{name} n_{name} 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 0.0, 3.3), 0.0)})"
+        assert line in nand
+        values = line.split("pwl(")[1].rstrip(")").split()
+        assert len(values) == 2 * (deck.RAMP_PIECES + 2)
+        assert values[:6] == ["0", "0", "100.0000p", "0", "101.6667p", "0.165"] and values[-2:] == ["133.3333p", "3.3"]
+    transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.7333333)
+    start = nand.index(transient[0])
+    assert nand[start:start + len(transient)] == transient
+    assert "meas tran edge0 trig v(n_Y) val=2.64 fall=1 targ v(n_Y) val=0.66 fall=1" in transient
+    assert "tran $step 3733.3333p 0 $step" in transient
+    assert "meas tran settled find v(n_Y) at=3723.3333p" in nand and 'echo "keel $step $&delay $&edge $&settled"' in nand
+
+    nor = chains.region1_deck(chains.wiring(NOR_NETLIST, NOR), "cell.spice", TT, 20.0, settle=(1.0, 0.0))
+    assert f"VC n_C 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 3.3, 0.0), 3.3)})" in nor
+    assert "\n".join(deck.stepped_transient([("n_Y", True, None)], 3.3, 1.1333333)) in nor
 
 
 def result(step=1.6667e-12, delay=1.8e-10, edge=2.8e-10, settled=0.0):
     return f"Note: x\nkeel {step} {delay} {edge} {settled}\n"
 
 
+# Settle tolerance at 3.3 V and 20 fF: 0.1 fJ over 20 fF plus 5 fF
+LOAD_FF = 20.0
+TOLERANCE_V = 0.1e-15 / 3.3 / 25e-15
+
+
 def test_result_line_in_ns():
-    assert chains.parse_region1(result(), "job", "nmos", 3.3) == pytest.approx({"delay_ns": 0.18,
-                                                                                "transition_ns": 0.28})
+    assert chains.parse_region1(result(), "job", "nmos", 3.3, LOAD_FF) == pytest.approx({"delay_ns": 0.18,
+                                                                                         "transition_ns": 0.28})
 
 
 @pytest.mark.parametrize("text, kind, message", [
@@ -448,19 +472,22 @@ def test_result_line_in_ns():
     (result().replace(" 0.0\n", "\n"), "nmos", "garbled result line"),
     (result().replace("1.8e-10", "1.8e-1x"), "nmos", "not a number"),
     (result().replace("2.8e-10", "inf"), "nmos", "not finite"),
-    (result(settled=0.034), "nmos", "Y at 0.034 V at the end of the run, not settled at 0 V"),
-    (result(settled=3.266), "pmos", "Y at 3.266 V at the end of the run, not settled at 3.3 V"),
+    (result(settled=1.01 * TOLERANCE_V), "nmos",
+     "Y 1.22 mV from 0 V at the end of the run, past the settle tolerance of 1.21 mV"),
+    (result(settled=-1.01 * TOLERANCE_V), "nmos", "Y 1.22 mV from 0 V at the end of the run"),
+    (result(settled=3.3 - 1.01 * TOLERANCE_V), "pmos", "Y 1.22 mV from 3.3 V at the end of the run"),
     (result(delay=-1e-12), "nmos", "50 % delay -1e-12 s is not positive"),
     (result(edge=1.6666e-11), "nmos", "spans fewer than 10 steps"),
 ])
 def test_missing_or_garbled_result_fails(text, kind, message):
     with pytest.raises(JobError, match=message):
-        chains.parse_region1(text, "job", kind, 3.3)
+        chains.parse_region1(text, "job", kind, 3.3, LOAD_FF)
 
 
 def test_result_just_inside_passes():
-    chains.parse_region1(result(settled=0.032, edge=1.6668e-11), "job", "nmos", 3.3)
-    chains.parse_region1(result(settled=3.268), "job", "pmos", 3.3)
+    assert deck.settle_tolerance(LOAD_FF * 1e-3, 3.3) == pytest.approx(TOLERANCE_V)
+    chains.parse_region1(result(settled=0.99 * TOLERANCE_V, edge=1.6668e-11), "job", "nmos", 3.3, LOAD_FF)
+    chains.parse_region1(result(settled=3.3 - 0.99 * TOLERANCE_V), "job", "pmos", 3.3, LOAD_FF)
 
 
 def test_missing_chain_netlist_fails_the_run(tmp_path):
@@ -506,11 +533,11 @@ def test_region1_runs_of_the_nand3(root):
                          root / "runs", 2)
     answers = bench.measure({("nand3", "tt"): [20.0]})[("nand3", "tt")][20.0]
     read = {}
-    step = deck.first_step_ns(chains.SLEW_NS) * 1e-9
     for cell in bench.groups["nand3"]:
         wiring = bench.wirings[cell]
-        time_values, v_x, v_y = chains.region1_waveform(root / "runs" / chains.job_name("tt", cell, 20.0), wiring,
-                                                        vdd, cell)
+        run = root / "runs" / chains.job_name("tt", cell, 20.0)
+        step = records((run / "job.log").read_text(), cell, 4)[0][0]
+        time_values, v_x, v_y = chains.region1_waveform(run, wiring, vdd, cell)
         # the waveform's own crossings: the input crosses half way at the middle of its ramp
         middle = (deck.START_NS + chains.SLEW_NS * deck.RAMP_PER_SLEW / 2) * 1e-9
         delay = crossing(time_values, v_y, 0.5 * vdd) - middle
@@ -530,22 +557,28 @@ def test_region1_run_of_the_nor3(root):
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     wiring = chains.wiring(netlist.read_text(), cell)
     job = Job(f"tt/{cell}/r20", chains.region1_deck(wiring, netlist, tt, 20.0), "region1")
-    figures = chains.parse_region1(execute(job, root / "runs" / job.name), job.name, "pmos", tt["vdd"])
+    figures = chains.parse_region1(execute(job, root / "runs" / job.name), job.name, "pmos", tt["vdd"], 20.0)
     assert figures["transition_ns"] > figures["delay_ns"] > 0
     waveform = chains.region1_waveform(root / "runs" / job.name, wiring, tt["vdd"], job.name)
     assert chains.plateau(*waveform, tt["vdd"], 0.65, start=chains.ramp_end_s()) is not None
 
 
 def test_smallest_load_keeps_the_step_rule(root):
-    # The shortest edge of the sweep, 14 steps when run: the bare 3-high NMOS chain at alpha 0.7 and tt,
-    # at the lowest r on its C_0 of 2.56 fF.
+    # The shortest edge of the sweep: the bare 3-high NMOS chain at alpha 0.7 and tt, at the lowest r on its
+    # C_0 of 2.56 fF. Its 10 % to 90 % edge spans 31 steps of 0.76 ps when run.
     tt = corner()
     cell = "keel_hv_chain3n_a070"
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     wiring = chains.wiring(netlist.read_text(), cell)
-    job = Job(f"tt/{cell}/lowest", chains.region1_deck(wiring, netlist, tt, chains.R_LOW * 2.56), "region1")
-    figures = chains.parse_region1(execute(job, root / "runs" / job.name), job.name, "nmos", tt["vdd"])
-    assert figures["transition_ns"] >= deck.LEAST_STEPS * deck.first_step_ns(chains.SLEW_NS)
+    load_ff = chains.R_LOW * 2.56
+    job = Job(f"tt/{cell}/lowest", chains.region1_deck(wiring, netlist, tt, load_ff), "region1")
+    text = execute(job, root / "runs" / job.name)
+    figures = chains.parse_region1(text, job.name, "nmos", tt["vdd"], load_ff)
+    step = records(text, job.name, 4)[0][0]
+    # The second pass ran, at a twentieth of the 20 % to 80 % edge, so the 10 % to 90 % edge spans 20 steps
+    # or more.
+    assert step < deck.LONGEST_STEP_NS * 1e-9
+    assert figures["transition_ns"] * 1e-9 >= deck.STEPS_PER_EDGE * step
 
 
 @pytest.mark.parametrize("cell", ["keel_hv_nand3_1_a100", "keel_hv_nor3_1_a100"])

@@ -26,10 +26,13 @@ def logged(log, name):
 
 
 def chain_window(text):
-    """Start and end of the output fall's window, in ps: from the start of the input's rise to the start of its fall."""
+    """Start and end of the output fall's window, in ps: from the start of the input's rise to the start of its fall.
+    Each ramp has RAMP_PIECES + 1 corners after the level at time zero."""
     values = POINTS.search(text).group(1).split()
     times = [float(time.rstrip("p")) if time.endswith("p") else float(time) * 1e12 for time in values[0::2]]
-    return times[1], times[3]
+    if len(times) != 1 + 2 * (deck.RAMP_PIECES + 1):
+        raise ValueError(f"the input has {len(times)} corners, expected two ramps of {deck.RAMP_PIECES} pieces")
+    return times[1], times[deck.RAMP_PIECES + 2]
 
 
 # BUILDS

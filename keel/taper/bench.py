@@ -10,7 +10,7 @@ from keel.characterise.run import JobError, records
 # can be read.
 LOADS = 4
 WIRE_F = 5e-15
-# Bound on the rated load, for the settling window only (keel_hv_inv_1 takes about 5.3 fF at tt)
+# Bound on the rated load, for the window and the settle tolerance (keel_hv_inv_1 takes about 5.3 fF at tt)
 WINDOW_LOAD_PF = 0.03
 LOAD = "four extracted keel_hv_inv_1 inputs and 5 fF of wire, each load inverter driving its own 5 fF"
 PROBE = "keel_hv_inv_1_probe"
@@ -24,8 +24,19 @@ CHAIN_EDGE = {"nmos": "fall", "pmos": "rise"}
 WAVEFORM = "output.txt"
 FIGURES = ("delay_chain_ns", "delay_other_ns", "transition_chain_ns", "fall_time_ns", "short_circuit_fj", "lead_fj")
 TIMES = ("transition_chain_ns", "fall_time_ns")
-# The output must end each window within this share of the swing from its rail.
-SETTLED = 0.01
+
+# STEP AND WINDOW
+# The step follows both edges of Y. Each window is the ramp plus SETTLE (ns, ns per pF) at WINDOW_LOAD_PF,
+# 4.65 ns, the gate arcs' allowance. Y must end it within deck.settle_tolerance of its rail at
+# WINDOW_LOAD_PF, and the probe's output within the tolerance at its own 5 fF, or the job fails. In 15 ns
+# windows of alphas 1 and 0.7 at tt and ss, every input and both slews, Y settled at most 3.74 ns after
+# the ramp (keel_hv_nand4_1_a070 input D, 20 ps, ss) and the probe's output 1.76 ns.
+EDGES = [("n_Y", False, None), ("n_Y", True, None)]
+SETTLE = (deck.SETTLE_NS, deck.SETTLE_NS_PER_PF)
+# At a step of a twentieth of Y's edge the trapezoidal rule rings in the probe's source currents long
+# after the edge, about 250 nA on alternate steps, and the clipped smaller lead rectifies it: up to
+# 0.98 fJ too much short-circuit energy (keel_hv_nand4_1_a100 input D, 20 ps, ss). Gear damps it.
+METHOD = "gear"
 DEVICE = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos)\b(.*)$")
 
 
@@ -72,14 +83,17 @@ def side_levels(circuit, pin):
     return sides[0][0]
 
 
-def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, pin, slew):
+def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, pin, slew, settle=None,
+              fixed_step_ns=None):
     """One input position of a study variant: the input rises, then falls, into the rated load.
 
-    Prints 'keel', the time step, the six figures of FIGURES in SI units (energy in J) and the output
-    at the end of the rising and of the falling input's window."""
+    settle gives the window's allowance (ns, ns per pF) where it is not SETTLE, and fixed_step_ns a single
+    pass at that ceiling in place of the output-edge rule, for a reference deck. Prints 'keel', the time
+    step, the six figures of FIGURES in SI units (energy in J), and Y and the probe's output at the end of
+    the rising and of the falling input's window."""
     vdd = corner["vdd"]
     ramp = slew * deck.RAMP_PER_SLEW
-    window = deck.window_ns(slew, WINDOW_LOAD_PF)
+    window = deck.window_ns(slew, WINDOW_LOAD_PF, *(settle or SETTLE))
     t0 = deck.START_NS
     t1 = t0 + window
     t2 = t1 + window
@@ -87,8 +101,7 @@ def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, p
         *preamble(f"{circuit.name} input {pin} at {corner['name']}, {slew:g} ns", corner,
                   (netlist, inverter, probe_file)),
         f"X1 {' '.join(deck.node(port) for port in port_list)} {circuit.name}",
-        f"VIN {deck.node(pin)} 0 pwl(0 0 {deck.ps(t0)} 0 {deck.ps(t0 + ramp)} {vdd:g} "
-        f"{deck.ps(t1)} {vdd:g} {deck.ps(t1 + ramp)} 0)",
+        f"VIN {deck.node(pin)} 0 pwl({deck.pulse(t0, ramp, t1, vdd)})",
     ]
     for name, high in side_levels(circuit, pin).items():
         lines.append(f"V{name} {deck.node(name)} 0 dc {vdd if high else 0:g}")
@@ -107,8 +120,12 @@ def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, p
     windows = {"f": (t0, t1), "r": (t1, t2)}
     source = "VSP" if chain_rises else "VSN"
     start, end = windows[chain]
+    if fixed_step_ns is None:
+        transient = [f"option method={METHOD}", *deck.stepped_transient(EDGES, vdd, t2 + 0.01)]
+    else:
+        transient = [f"set step = {fixed_step_ns * 1e-9:.6e}", f"tran $step {deck.ps(t2 + 0.01)} 0 $step"]
     lines += [".control", "set num_threads=1",
-              *deck.stepped_transient("n_Y", vdd, slew, t2 + 0.01),
+              *transient,
               f"wrdata {WAVEFORM} v({deck.node(pin)}) v(n_Y)",
               f"meas tran d_f trig v({deck.node(pin)}) val={middle:g} rise=1 targ v(n_Y) val={middle:g} fall=1",
               f"meas tran d_r trig v({deck.node(pin)}) val={middle:g} fall=1 targ v(n_Y) val={middle:g} rise=1",
@@ -126,8 +143,10 @@ def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, p
               f"let e_sc = {vdd:g} * q_sc",
               f"meas tran v_f find v(n_Y) at={deck.ps(t1)}",
               f"meas tran v_r find v(n_Y) at={deck.ps(t2)}",
+              f"meas tran p_f find v(load0) at={deck.ps(t1)}",
+              f"meas tran p_r find v(load0) at={deck.ps(t2)}",
               f'echo "keel $step $&d_{chain} $&d_{other} $&{"rise_time" if chain_rises else "fall_time"} '
-              f'$&fall_time $&e_sc $&e_lead $&v_f $&v_r"',
+              f'$&fall_time $&e_sc $&e_lead $&v_f $&v_r $&p_f $&p_r"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -139,7 +158,7 @@ def reference_deck(probe_file, corner, slew):
     device's own terminal charge, which the bench's lead figure holds too. Prints 'keel', the charge through
     VSN while the input falls and through VSP while it rises."""
     vdd = corner["vdd"]
-    window = deck.window_ns(slew, WINDOW_LOAD_PF)
+    window = deck.window_ns(slew, WINDOW_LOAD_PF, *SETTLE)
     t0 = deck.START_NS
     t1 = t0 + window
     t2 = t1 + window
@@ -180,13 +199,18 @@ def parse(text, job_name, vdd):
     short_circuit_fj is VDD times the integral of the smaller of the probe's two source currents in the
     direction from VDD to VSS, each clipped at zero, so it cannot be negative. lead_fj is VDD times the whole charge through the source of the device that turns
     off, before through() takes that device's own terminal charge off."""
-    found = records(text, job_name, 3 + len(FIGURES))
+    found = records(text, job_name, 5 + len(FIGURES))
     if len(found) != 1:
         raise JobError(f"{job_name}: {len(found)} result lines, expected one")
-    step, *values, fallen, risen = found[0]
-    for level, target, edge in ((fallen, 0.0, "fall"), (risen, vdd, "rise")):
-        if abs(level - target) > SETTLED * vdd:
-            raise JobError(f"{job_name}: output at {level:.3f} V, not settled at the end of its {edge}")
+    step, *values, fallen, risen, probe_risen, probe_fallen = found[0]
+    ends = (("Y", fallen, 0.0, "fall", WINDOW_LOAD_PF), ("Y", risen, vdd, "rise", WINDOW_LOAD_PF),
+            ("the probe's output", probe_risen, vdd, "rise", WIRE_F * 1e12),
+            ("the probe's output", probe_fallen, 0.0, "fall", WIRE_F * 1e12))
+    for name, level, target, edge, load in ends:
+        tolerance = deck.settle_tolerance(load, vdd)
+        if abs(level - target) > tolerance:
+            raise JobError(f"{job_name}: {name} {abs(level - target) * 1e3:.3g} mV from its rail at the end of its "
+                           f"{edge}, past the settle tolerance of {tolerance * 1e3:.3g} mV")
     figures = dict(zip(FIGURES, values))
     for name in FIGURES[:4]:
         if figures[name] <= 0:

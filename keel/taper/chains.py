@@ -27,7 +27,13 @@ REFERENCE = 1.0
 SLEW_NS = 0.02                    # common input edge, 20 % to 80 %, as the study's sharp slew
 EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
-SETTLED = 0.01                    # share of the swing from its rail at the start and the end of a run
+SETTLED = 0.01                    # share of the swing from its rail at the .ic start of a run
+# The run ends the ramp plus SETTLE (ns, ns per pF of C_L) after the edge, and Y must end it within
+# deck.settle_tolerance of its rail at C_L, or the job fails. In runs of 3 ns plus 400 ns/pF, alphas 1 and
+# 0.7 at tt and ss and r from 0.02 to 20, Y settled at most 0.43 ns after the ramp at r = 0.02
+# (keel_hv_chain3p_a100, ss) and 7.27 ns at r = 20 (keel_hv_chain4n_a070, ss, 144 ns/pF), where SETTLE
+# gives 8.19 ns.
+SETTLE = (0.6, 150.0)
 WAVEFORM = "region1.txt"
 CHAIN_EDGE = {"nmos": "fall", "pmos": "rise"}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -153,20 +159,20 @@ def inner(node_name):
 
 # REGION 1 RUN
 
-def stop_ns(load_ff):
-    return deck.START_NS + deck.window_ns(SLEW_NS, load_ff * 1e-3)
+def stop_ns(load_ff, settle=None):
+    return deck.START_NS + deck.window_ns(SLEW_NS, load_ff * 1e-3, *(settle or SETTLE))
 
 
-def region1_deck(wiring_found, netlist, corner, load_ff):
+def region1_deck(wiring_found, netlist, corner, load_ff, settle=None):
     """Every chain input steps into the on state at once, with Y at the far rail and the inner nodes at the
     near one. Prints 'keel', the time step, the 50 % delay, the transition of the chain's edge and Y at
-    the end of the run, in SI units, and writes V_X(n-1) and Y into WAVEFORM."""
+    the end of the run, in SI units, and writes V_X(n-1) and Y into WAVEFORM. settle gives the window's
+    allowance (ns, ns per pF) where it is not SETTLE."""
     vdd = corner["vdd"]
     kind = wiring_found.kind
     ramp = SLEW_NS * deck.RAMP_PER_SLEW
     t0 = deck.START_NS
-    stop = stop_ns(load_ff)
-    step = deck.first_step_ns(SLEW_NS)
+    stop = stop_ns(load_ff, settle)
     # The inputs' off level is the chain's near rail and their on level its far rail.
     off, on = (0.0, vdd) if kind == "nmos" else (vdd, 0.0)
     lines = [
@@ -179,7 +185,7 @@ def region1_deck(wiring_found, netlist, corner, load_ff):
         f"X1 {' '.join(deck.node(port) for port in wiring_found.ports)} {wiring_found.cell}",
     ]
     for name in wiring_found.inputs:
-        lines.append(f"V{name} {deck.node(name)} 0 pwl(0 {off:g} {deck.ps(t0)} {off:g} {deck.ps(t0 + ramp)} {on:g})")
+        lines.append(f"V{name} {deck.node(name)} 0 pwl({deck.pwl(deck.ramp(t0, ramp, off, on), off)})")
     lines.append(f"CL n_Y 0 {load_ff * 1e-15:.6e}")
 
     # The inputs hold the chain off until the edge, so the nodes held by .ic are a state the circuit can
@@ -195,12 +201,12 @@ def region1_deck(wiring_found, netlist, corner, load_ff):
     source = inner(wiring_found.source_node)
     lines += [
         ".control", "set num_threads=1",
-        f"tran {deck.ps(step)} {deck.ps(stop)} 0 {deck.ps(step)}",
+        *deck.stepped_transient([("n_Y", edge == "rise", None)], vdd, stop),
         f"meas tran delay trig v({deck.node(wiring_found.inputs[0])}) val={middle:g} {input_sense}=1 "
         f"targ v(n_Y) val={middle:g} {edge}=1",
         f"meas tran edge trig v(n_Y) val={first:g} {edge}=1 targ v(n_Y) val={second:g} {edge}=1",
         f"meas tran settled find v(n_Y) at={deck.ps(stop - 0.01)}",
-        f'echo "keel {step * 1e-9:.6e} $&delay $&edge $&settled"',
+        'echo "keel $step $&delay $&edge $&settled"',
         # linearize makes a new plot, so the figures are printed first
         f"linearize v({source}) v(n_Y)",
         "set wr_singlescale", "set wr_vecnames",
@@ -210,15 +216,18 @@ def region1_deck(wiring_found, netlist, corner, load_ff):
     return "\n".join(lines) + "\n"
 
 
-def parse_region1(text, job_name, kind, vdd):
-    """50 % delay and transition of the chain's edge, in ns."""
+def parse_region1(text, job_name, kind, vdd, load_ff):
+    """50 % delay and transition of the chain's edge, in ns. Y must end the run within the settle tolerance
+    at load_ff."""
     found = records(text, job_name, 4)
     if len(found) != 1:
         raise JobError(f"{job_name}: {len(found)} result lines, expected one")
     step, delay, edge, settled = found[0]
     target = 0.0 if kind == "nmos" else vdd
-    if abs(settled - target) > SETTLED * vdd:
-        raise JobError(f"{job_name}: Y at {settled:.3f} V at the end of the run, not settled at {target:g} V")
+    tolerance = deck.settle_tolerance(load_ff * 1e-3, vdd)
+    if abs(settled - target) > tolerance:
+        raise JobError(f"{job_name}: Y {abs(settled - target) * 1e3:.3g} mV from {target:g} V at the end of the run, "
+                       f"past the settle tolerance of {tolerance * 1e3:.3g} mV")
     if delay <= 0:
         raise JobError(f"{job_name}: 50 % delay {delay:g} s is not positive")
     if edge < deck.LEAST_STEPS * step:
@@ -572,7 +581,7 @@ class Bench:
         for job in jobs:
             row = job.row
             figures = parse_region1(texts[job.name], job.name, self.wirings[row["cell"]].kind,
-                                    self.corners[row["corner"]]["vdd"])
+                                    self.corners[row["corner"]]["vdd"], row["load_ff"])
             self.rows.append({**row, **figures, "run": job.name})
             answers.setdefault((row["stack"], row["corner"]), {}).setdefault(row["r"], {})[row["alpha"]] = figures
         return answers

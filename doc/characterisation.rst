@@ -101,6 +101,69 @@ Each window ends on a settle tolerance taken from the energy bound: the output m
 
 The taper study's gate and chain benches and the flip-flop's CLK to Q deck use the same rule.
 
+Step reference
+~~~~~~~~~~~~~~
+
+The step rule is held against a reference of our own in keel/characterise/reference.py. The reference runs the same arc deck in one pass at a fixed 0.25 ps step over the earlier long windows (the ramp plus 1.5 ns plus 200 ns per pF). Both sides go through the characteriser's own table code, so the figures compared are the Liberty figures. Every delay, transition and internal energy of both edges is compared at every point, and a figure passes within either of its two limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound, from the reference
+   * - delay, transition
+     - 0.5 ps or 0.5 %
+   * - internal energy
+     - 0.2 fJ or 1 %
+
+A missing or garbled run of either side, or an output that has not settled, fails the comparison.
+
+tests/test_step_reference.py runs three fixed points of each arc in CI: the 5 ps slew at 1 fF and at 120 fF, and the 3 ns slew at 120 fF. The arcs are keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt, ss and ff, and keel_hv_nor3_1 C to Y and keel_hv_nand4_1 D to Y at ss. C and D are the inputs at the rail, whose edge moves the charge of every inner node of the stack, and they have the longest delays of their cells at 5 ps (1 fF and 120 fF) in the committed ss Liberty. A point past the bound is kept as a listed miss with its figures. In a run of ``python -m pytest -q tests/test_step_reference.py`` at commit 6d554f5 on 2026-12-23, under ``taskset -c 7``, the 24 points cost 3.7 s of ngspice CPU for the characteriser's decks and 173.2 s for the reference (3.71 million time points), and the file took 180 s, the extraction of the four cells included. Every point passed. The closest point is keel_hv_nor3_1 C to Y at ss (5 ps, 120 fF), whose fall energy is 3.351 fJ against 3.515 fJ, 0.82 of the bound.
+
+``make step-reference`` compares the whole grid of keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt and ss, or the arcs and corners given with ``ARGS="--arc CELL PIN OUTPUT --corners CORNER..."``. It writes build/step_reference/report.txt with the worst figure of each point, the worst overall and the CPU of both sides, and fails if any point is past the bound. It is run whenever the step rule or the windows change. Each arc is one job a side, as in ``make lib``.
+
+The run recorded here is ``make step-reference`` at commit 1557039 on 2026-12-23, under ``taskset -c 7`` with one worker (a run under ``taskset -c 4-7`` with four workers gave the same figures). No point lies past the bound, out of 224 points and 1344 figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst against the bound
+     - where
+   * - delay
+     - 62.399 ps against 62.541 ps (-0.143 ps, -0.23 %), 0.29 of the bound
+     - keel_hv_inv_1 cell_fall at tt, 3 ns, 3 fF
+   * - transition
+     - 165.254 ps against 164.855 ps (+0.399 ps, +0.24 %), 0.48 of the bound
+     - keel_hv_inv_1 rise_transition at tt, 1.5 ns, 1 fF
+   * - internal energy
+     - 0.608 fJ against 0.566 fJ (+0.042 fJ), 0.21 of the bound
+     - keel_hv_nand3_1 fall_power at ss, 5 ps, 1 fF
+
+The largest energy difference at any point is 0.10 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - characteriser: ngspice CPU (s), time points
+     - reference: ngspice CPU (s), time points
+   * - keel_hv_inv_1 A to Y at tt
+     - 3.0, 112,286
+     - 101.0, 4,256,664
+   * - keel_hv_nand3_1 A to Y at tt
+     - 6.6, 101,070
+     - 246.1, 4,256,664
+   * - keel_hv_inv_1 A to Y at ss
+     - 2.5, 92,029
+     - 99.9, 4,256,664
+   * - keel_hv_nand3_1 A to Y at ss
+     - 6.0, 80,899
+     - 248.6, 4,256,664
+   * - all four
+     - 18.0, 386,284
+     - 695.7, 17,026,656
+
 Energy
 ~~~~~~
 

@@ -92,6 +92,17 @@ def test_net_with_no_level_fails(whole):
         split(text)
 
 
+def test_device_on_between_opposite_rails_fails(whole):
+    text = whole.read_text().replace(".ends", "X99 Y3 A3 VSS VSS sg13_hv_pmos w=1u l=0.4u\n.ends")
+    with pytest.raises(ValueError, match=f"^{CELL}: X99 is on between Y3 and VSS, which rest at opposite rails$"):
+        split(text)
+
+
+def test_input_of_no_output_fails():
+    with pytest.raises(ValueError, match="^D: no output's function names it$"):
+        idle.gates({"Y1": "!A", "Y2": "!B"}, ("A", "B", "D"))
+
+
 def test_output_against_its_function_fails(whole):
     text = whole.read_text().replace("X3 Y3 A3 VDD VDD sg13_hv_pmos", "X3 Y3 A3 VDD VDD sg13_hv_nmos")
     with pytest.raises(ValueError, match=f"^{CELL}: Y3 rests low through its devices, but its function gives high$"):
@@ -113,33 +124,51 @@ def test_side_holding_an_idle_input_high_fails():
 
 # ARCS AGAINST THE WHOLE NETLIST
 
-def test_arcs_match_the_whole_netlist(whole, tmp_path):
+def gaps(whole, folder, arcs, points, fixed_step_ns=None):
+    """Each figure of the given arcs and grid points, run on the whole netlist and on the gate's own,
+    that differs by more than the bound. Returns the misses and the jobs, whole before gate."""
     spare, at = circuit(CELL), corners(names=["tt"])[0]
     port_list = deck.ports(whole.read_text(), CELL)
-    netlists = idle.write(whole, CELL, spare.function, spare.inputs, tmp_path / "gates")
+    netlists = idle.write(whole, CELL, spare.function, spare.inputs, folder / "gates")
     jobs = []
-    for pin, output in ARCS:
+    for pin, output in arcs:
         sides = logic.sensitising(spare.function[output], spare.inputs, pin)
-        for index, (slew, load) in enumerate(POINTS):
+        for index, (slew, load) in enumerate(points):
             for label, path in (("whole", whole), ("gate", netlists[output])):
                 job = Job(f"{pin}_{output}_{index}_{label}", deck.arc_deck(
-                    CELL, path, port_list, at, pin, output, sides, [slew], [load]), "arc")
-                job.arc = (pin, output, sides, slew, load, label)
+                    CELL, path, port_list, at, pin, output, sides, [slew], [load], fixed_step_ns=fixed_step_ns), "arc")
+                job.arc = (sides, slew, load)
                 jobs.append(job)
-    texts = run_jobs(jobs, tmp_path / "runs", 2)
+    texts = run_jobs(jobs, folder / "runs", 2)
 
     tables = {}
     for job in jobs:
-        pin, output, sides, slew, load, label = job.arc
+        sides, slew, load = job.arc
         per_state = parse_arc(texts[job.name], job.name, len(sides), [slew], [load], at["vdd"])
         tables[job.name] = arc_tables(per_state, sides[0][1], at, [slew], [load], job.name)[0]
-    gaps = []
+    misses = []
     for job in jobs[::2]:
         mine = job.name.replace("_whole", "_gate")
         for table, values in tables[job.name].items():
             bound = ENERGY_PJ if table.endswith("_power") else DELAY_NS
-            gap = abs(tables[mine][table][0][0] - values[0][0])
-            if gap > bound:
-                gaps.append(f"{job.name} {table}: {values[0][0]:.6g} whole, {tables[mine][table][0][0]:.6g} gate")
-    assert not gaps, "\n".join(gaps)
+            if abs(tables[mine][table][0][0] - values[0][0]) > bound:
+                misses.append(f"{job.name} {table}: {values[0][0]:.6g} whole, {tables[mine][table][0][0]:.6g} gate")
+    return misses, jobs
+
+
+def test_arcs_match_the_whole_netlist(whole, tmp_path):
+    misses, jobs = gaps(whole, tmp_path, ARCS, POINTS)
+    assert not misses, "\n".join(misses)
     assert sum(job.points for job in jobs[1::2]) <= sum(job.points for job in jobs[::2])
+
+
+def test_sharp_edge_into_the_largest_load_at_a_fixed_step(whole, tmp_path):
+    misses, _ = gaps(whole, tmp_path, [("A2", "Y2")], [(0.005, 0.12)], fixed_step_ns=0.001)
+    assert not misses, "\n".join(misses)
+
+
+@pytest.mark.xfail(reason="at the 20 ps ceiling the NOR3's energy at a 5 ps input into 120 fF moves by "
+                           "0.21 fJ between the two netlists, which agree at a fixed 1 ps step")
+def test_sharp_edge_into_the_largest_load(whole, tmp_path):
+    misses, _ = gaps(whole, tmp_path, [("A2", "Y2")], [(0.005, 0.12)])
+    assert not misses, "\n".join(misses)

@@ -225,11 +225,10 @@ def split(text, cell, function, inputs, source="netlist"):
         return {}
     netlist = read(text, cell, source)
     devices, owner = place(netlist, gate_list)
-    idle_inputs = {pin for gate in gate_list for pin in gate.inputs}
     found = {}
     for active, gate in enumerate(gate_list):
         held = {net: level for net, level in levels(netlist, devices, owner, gate_list, function, inputs,
-                                                    active).items() if net not in idle_inputs}
+                                                    active).items() if net not in inputs}
         found[gate.outputs] = gate_text(netlist, devices, held, gate, active)
     return found
 

@@ -218,7 +218,12 @@ def test_deck_ramps_are_twenty_equal_pieces():
                          [({}, "negative_unate")], (0.06,), (0.001,))
     values = [row for row in text.splitlines() if row.startswith("alter @VIN[pwl]")][0].split()[4:-1]
     corners = [(float(time.rstrip("p")) * 1e-3, float(level)) for time, level in zip(values[2::2], values[3::2])]
-    rise, fall = corners[:21], corners[21:]
+    held = len(deck.TAIL_PS)
+    rise, fall = corners[:21], corners[21 + held:42 + held]
+    assert len(corners) == 2 * (21 + held)
+    # flat corners 1 ps to 128 ps after each ramp
+    assert corners[21:21 + held] == [pytest.approx((0.2 + after * 1e-3, 3.3)) for after in deck.TAIL_PS]
+    assert corners[42 + held:] == [pytest.approx((fall[-1][0] + after * 1e-3, 0.0)) for after in deck.TAIL_PS]
     # 0.06 ns of 20 % to 80 % is a 0.1 ns ramp from rail to rail
     assert rise[0] == (0.1, 0.0) and rise[-1] == pytest.approx((0.2, 3.3))
     assert fall[0][1] == pytest.approx(3.3) and fall[-1][1] == 0.0

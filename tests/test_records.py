@@ -1,7 +1,7 @@
 import pytest
 
 from keel.characterise import records
-from keel.characterise.run import RECORDS, Job, run_jobs
+from keel.characterise.run import RECORDS, Job, JobError, failed, run_jobs
 
 RC = """* two transients on an RC node
 R1 a b 1k
@@ -71,3 +71,14 @@ def test_compare_fails_on_a_key_of_one_side_or_a_zero():
                         lambda found: found.corner)
     with pytest.raises(records.RecordError, match="cannot be compared"):
         records.compare([record("tt/a/x", 1, 1.0)], [record("tt/a/x", 0, 1.0)], lambda found: "")
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 2.931e-08, timestep = 2.5e-23: trouble with node "vin#branch"',
+    "tran simulation(s) aborted",
+    "Error: no such vector d_r",
+])
+def test_stopped_transient_fails_the_job(line):
+    with pytest.raises(JobError, match="ngspice reported"):
+        failed(f"keel 0 0 0 1e-12 2e-12\n{line}\nkeel 0 0 1 1e-12 2e-12\n", "tt/keel_hv_inv_1/A_Y")
+    failed("keel 0 0 0 1e-12 2e-12\nNo. of Data Rows : 12\n", "tt/keel_hv_inv_1/A_Y")

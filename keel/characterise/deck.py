@@ -9,6 +9,10 @@ RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
 # Each ramp is a PWL source of RAMP_PIECES equal straight pieces. Every corner is a breakpoint, so the
 # solver takes a point at each even at a coarse step, and the input's charge is resolved.
 RAMP_PIECES = 20
+# Flat corners after each ramp, in ps from its end. The inner nodes of a stack answer a sharp edge within
+# about 100 ps, and at the 20 ps ceiling the solver took too few points there: keel_hv_nor3_1 B to Y at
+# ff, 5 ps and 60 fF, read a fall energy 0.22 fJ from the 0.25 ps reference, and 0.05 fJ with these corners.
+TAIL_PS = (1, 2, 4, 8, 16, 32, 64, 128)
 
 # SETTLING
 # An edge's window is its ramp plus SETTLE_NS plus SETTLE_NS_PER_PF of load. The output must end it
@@ -73,9 +77,11 @@ def ps(value_ns):
 
 
 def ramp(start_ns, length_ns, first, second):
-    """Corners (ns, V) of a straight ramp from first to second in RAMP_PIECES equal pieces."""
-    return [(start_ns + length_ns * k / RAMP_PIECES, first + (second - first) * k / RAMP_PIECES)
-            for k in range(RAMP_PIECES + 1)]
+    """Corners (ns, V) of a straight ramp from first to second in RAMP_PIECES equal pieces, then held at
+    second with a corner at each of TAIL_PS after its end."""
+    end = start_ns + length_ns
+    return ([(start_ns + length_ns * k / RAMP_PIECES, first + (second - first) * k / RAMP_PIECES)
+             for k in range(RAMP_PIECES + 1)] + [(end + after * 1e-3, second) for after in TAIL_PS])
 
 
 def pwl(corners, level):
@@ -130,7 +136,7 @@ def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads,
                    netlist, corner, cell, port_list, diodes)
     # Every other input has a level in each side state. The cell's other outputs are left free.
     inputs = [port for port in port_list if port in sides[0][0]]
-    lines.append(f"VIN {node(pin)} 0 pwl({pulse(START_NS, 0.1, 0.3, 0.0)})")
+    lines.append(f"VIN {node(pin)} 0 pwl({pulse(START_NS, 0.1, 0.5, 0.0)})")
     for name in inputs:
         lines.append(f"V{name} {node(name)} 0 dc 0")
     lines.append(f"CL {node(output)} 0 1f")

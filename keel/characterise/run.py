@@ -15,6 +15,7 @@ SETTLED = 0.01
 # Every run_jobs call appends one line a job to this file in its folder: name, kind, time points, CPU.
 RECORDS = "jobs.tsv"
 # ngspice prints this after every analysis in batch mode, a transient's count being its accepted time points.
+ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 DATA_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 
 
@@ -59,10 +60,16 @@ def execute(job, folder):
     job.points = sum(int(rows) for rows in DATA_ROWS.findall(text))
     if process.returncode != 0:
         raise JobError(f"{job.name}: ngspice exited with {process.returncode} (see {folder / 'job.log'})")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise JobError(f"{job.name}: ngspice reported {errors[0].strip()!r} and {len(errors) - 1} more")
+    failed(text, job.name)
     return text
+
+
+def failed(text, job_name):
+    """Fails on an error line of ngspice, or on a transient that it stopped short, whose figures may
+    still have been printed from the points before the stop."""
+    errors = [line for line in text.splitlines() if line.lower().startswith("error") or ABORTED.search(line)]
+    if errors:
+        raise JobError(f"{job_name}: ngspice reported {errors[0].strip()!r} and {len(errors) - 1} more")
 
 
 _RECORDS_LOCK = threading.Lock()

@@ -167,8 +167,8 @@ def test_sharp_edge_into_the_largest_load_at_a_fixed_step(whole, tmp_path):
     assert not misses, "\n".join(misses)
 
 
-@pytest.mark.xfail(reason="at the 20 ps ceiling the NOR3's energy at a 5 ps input into 120 fF moves by "
-                           "0.21 fJ between the two netlists, which agree at a fixed 1 ps step")
+# Without the flat corners after each ramp (deck.TAIL_PS) this point moved by 0.21 fJ between the two
+# netlists at the 20 ps ceiling.
 def test_sharp_edge_into_the_largest_load(whole, tmp_path):
     misses, _ = gaps(whole, tmp_path, [("A2", "Y2")], [(0.005, 0.12)])
     assert not misses, "\n".join(misses)

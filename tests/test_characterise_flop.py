@@ -87,15 +87,21 @@ def test_bracket_that_does_not_rise_fails():
 
 
 # SEARCH LOGS
-def fake_log(limit, bracket, reference_offset, race=None):
+# Q's transition in the fake reference run at the ceiling and at the search's step, ns
+FIRST = 0.1
+STEP = FIRST / deck.STEPS_PER_EDGE
+
+
+def fake_log(limit, bracket, reference_offset, race=None, step=(STEP, FIRST, 0.098)):
     """A search's log as the deck prints it, for a cell that works from limit ns on."""
-    lines = [] if race is None else [f"keel race {race[0] * 1e-9:.6g} {race[1] * 1e-9:.6g}"]
+    lines = [f"keel step {step[0] * 1e-9:.6g} {step[1] * 1e-9:.6g} {step[2] * 1e-9:.6g}"]
+    lines += [] if race is None else [f"keel race {race[0] * 1e-9:.6g} {race[1] * 1e-9:.6g}"]
     offsets = [reference_offset]
     bisect(threshold(limit, offsets), *bracket)
     for index, offset in enumerate(offsets):
         delay = REFERENCE * 1e-9 if offset >= limit else -1
         after = VDD if offset >= limit else 0.0
-        lines.append(f"keel run {index} {offset * 1e-9:.6g} {delay:.6g} 1e-07 {after:g} 2.9")
+        lines.append(f"keel run {index} {offset * 1e-9:.6g} {delay:.6g} 1e-07 {after:g} 2.9 {step[0] * 1e-9:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -103,17 +109,20 @@ BRACKET = (-0.1, 0.3)
 
 
 def test_replay_of_a_search_log():
-    value, reference = replay(fake_log(0.1234, BRACKET, 1.5), "job", BRACKET, 1.5, True, VDD)
+    value, reference, step = replay(fake_log(0.1234, BRACKET, 1.5), "job", BRACKET, 1.5, True, VDD)
     assert reference == pytest.approx(REFERENCE)
+    assert step == pytest.approx(STEP)
     assert 0.1234 <= value < 0.1234 + 0.4 / 2 ** search.STEPS
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("keel run 5 ", "keel kept 5 "), "10 runs, expected 11 \\(no run 5\\)"),
     (lambda text: text.replace("keel run 0 ", "keel run 0 1e-09 "), "garbled result line"),
+    (lambda text: re.sub(r"(keel run 4 .*) \S+$", r"\1 4.9e-12", text, flags=re.MULTILINE), "run 4 took a step of 4.9000 ps"),
+    (lambda text: re.sub(r"keel step .*\n", "", text), "no step line"),
     (lambda text: re.sub(r"(keel run 3 \S+) \S+", r"\1 nan", text), "is not finite"),
     (lambda text: re.sub(r"(keel run 3 \S+) \S+", r"\1 x", text), "'x' is not a number"),
-    (lambda text: text + "keel run 4 1e-10 4e-10 0 3.3 2.9\n", "unexpected run 4"),
+    (lambda text: text + "keel run 4 1e-10 4e-10 0 3.3 2.9 5e-12\n", "unexpected run 4"),
     (lambda text: re.sub(r"keel run 4 \S+", "keel run 4 1.3e-10", text), "ngspice ran 0.13000 ns where the bisection asks"),
     (lambda text: re.sub(r"keel run 0 (\S+) \S+ \S+ \S+", r"keel run 0 \1 -1 1e-07 0", text), "does not reach its new level"),
     (lambda text: re.sub(r"keel run 0 \S+", "keel run 0 1.4e-09", text), "the reference ran at 1.40000 ns"),
@@ -122,6 +131,51 @@ def test_replay_of_a_search_log():
 def test_garbled_or_missing_search_result_fails(edit, message):
     with pytest.raises(JobError, match=message):
         replay(edit(fake_log(0.1234, BRACKET, 1.5)), "job", BRACKET, 1.5, True, VDD)
+
+
+# SEARCH STEP
+@pytest.mark.parametrize("text, message", [
+    ("", "no step line"), ("keel step 5e-12 1e-10\n", "a garbled step line"),
+    ("keel step 5e-12 1e-10 9.8e-11\nkeel step 5e-12 1e-10 9.8e-11\n", "2 step lines"),
+    ("keel step 5e-12 x 9.8e-11\n", "'x' is not a number"),
+])
+def test_missing_or_garbled_step_line_fails(text, message):
+    with pytest.raises(JobError, match=message):
+        search.step(text, "job")
+
+
+def step_line(step, first, transition):
+    return f"keel step {step * 1e-9:.6g} {first * 1e-9:.6g} {transition * 1e-9:.6g}\n"
+
+
+@pytest.mark.parametrize("share, expected", [(1.0, True), (1 - 2e-5, False), (1 + 2e-5, False)])
+def test_step_is_a_twentieth_of_the_first_transition(share, expected):
+    text = step_line(STEP * share, FIRST, 0.098)
+    if expected:
+        assert search.step(text, "job") == pytest.approx(STEP)
+    else:
+        with pytest.raises(JobError, match="not 5.0000 ps from Q's transition of 100.000 ps"):
+            search.step(text, "job")
+
+
+@pytest.mark.parametrize("step, expected", [(0.02, True), (0.025, False), (0.0199, False)])
+def test_step_stops_at_the_ceiling_for_a_slow_edge(step, expected):
+    text = step_line(step, 0.5, 0.5)
+    if expected:
+        assert search.step(text, "job") == pytest.approx(deck.LONGEST_STEP_NS)
+    else:
+        with pytest.raises(JobError, match="not 20.0000 ps"):
+            search.step(text, "job")
+
+
+@pytest.mark.parametrize("steps, expected", [(deck.LEAST_STEPS * 1.001, True), (deck.LEAST_STEPS * 0.999, False)])
+def test_reference_transition_needs_the_least_steps(steps, expected):
+    text = step_line(STEP, FIRST, STEP * steps)
+    if expected:
+        search.step(text, "job")
+    else:
+        with pytest.raises(JobError, match=f"fewer than {deck.LEAST_STEPS}"):
+            search.step(text, "job")
 
 
 def test_empty_search_log_fails():
@@ -198,11 +252,12 @@ def test_constraint_index_is_first_middle_and_last_slew():
 
 
 # DECK RESULTS
-def test_netlist_without_a_latch_net_fails():
+@pytest.mark.parametrize("net", ["sb", "dn"])
+def test_netlist_without_a_latch_or_driven_net_fails(net):
     text = NETLIST.read_text()
     flop.latch_nets(text, CELL)
-    with pytest.raises(JobError, match="no net sb"):
-        flop.latch_nets(re.sub(r"\bsb\b", "sbar", text), CELL)
+    with pytest.raises(JobError, match=f"no net {net}\\b"):
+        flop.latch_nets(re.sub(rf"\b{net}\b", f"{net}x", text), CELL)
 
 
 def leakage_text(levels):
@@ -237,18 +292,78 @@ def test_arc_parse_and_tables():
         flop.parse_arc(arc_text((0.1, 0.2), (0.001, 0.01), skip=2), "job", (0.1, 0.2), (0.001, 0.01))
 
 
-def test_unsettled_q_fails_the_arc():
-    text = arc_text((0.1,), (0.001,)).replace(" 3.3 ", " 3.2 ")
-    with pytest.raises(JobError, match="not settled"):
-        flop.arc_tables(flop.parse_arc(text, "job", (0.1,), (0.001,)), [0.0], [0.0, 0.0], TT, (0.1,), (0.001,), "job")
+# Settle tolerance of Q into 1 fF at 3.3 V, about 5.05 mV
+ARC_TOLERANCE = deck.settle_tolerance(0.001, VDD)
 
 
-def test_q_that_moves_in_an_energy_bench_fails():
-    row = "keel 0 1e-12 " + " ".join(["-1e-14 -1e-14 0"] * 2 + ["-1e-14 -1e-14 3.3"] * 2) + "\n"
-    found = flop.parse_quiet(row, "job", "CLK", (0.3,), VDD, [0.0, 0.0])
+@pytest.mark.parametrize("share, expected", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("rail, edge", [(VDD, "rise"), (0.0, "fall")])
+def test_q_just_past_the_settle_tolerance_fails_the_arc(share, expected, rail, edge):
+    level = rail - share * ARC_TOLERANCE if rail else share * ARC_TOLERANCE
+    text = arc_text((0.1,), (0.001,))
+    text = text.replace(" 3.3 ", f" {level:.9g} ") if rail else re.sub(r" 0$", f" {level:.9g}", text.rstrip()) + "\n"
+    figures = flop.parse_arc(text, "job", (0.1,), (0.001,))
+    if expected:
+        flop.arc_tables(figures, [0.0], [0.0, 0.0], TT, (0.1,), (0.001,), "job")
+    else:
+        with pytest.raises(JobError, match=f"at the end of the {edge} window"):
+            flop.arc_tables(figures, [0.0], [0.0, 0.0], TT, (0.1,), (0.001,), "job")
+
+
+def quiet_row(levels=None, step=2e-11):
+    """One slew of the clock bench: Q and every driven net at its rail unless levels says otherwise."""
+    fields = []
+    for index, state in enumerate(flop.CLOCK_STATES, 1):
+        for edge in "rf":
+            rest = {"v": VDD if state.q else 0.0, **{net: 0.0 for net in flop.DRIVEN_NETS}}
+            rest.update((levels or {}).get((index, edge), {}))
+            fields += ["-1e-14", "-1e-14", *(f"{rest[name]:.9g}" for name in ("v", *flop.DRIVEN_NETS))]
+    return f"keel 0 {step:g} " + " ".join(fields) + "\n"
+
+
+def parse_clock(row):
+    return flop.parse_quiet(row, "job", "CLK", (0.3,), VDD, [0.0, 0.0])
+
+
+def test_clock_bench_energy():
+    found = parse_clock(quiet_row())
     assert found[0]["r"]["energy"] == [pytest.approx(0.033)]
-    with pytest.raises(JobError, match="Q moved to 1.000 V in state !CLK & D & Q"):
-        flop.parse_quiet(row.replace("-1e-14 -1e-14 3.3\n", "-1e-14 -1e-14 1\n"), "job", "CLK", (0.3,), VDD, [0.0, 0.0])
+
+
+# Settle tolerances of Q into the bench's load and of a driven net, at 3.3 V
+Q_TOLERANCE = deck.settle_tolerance(flop.QUIET_LOAD_PF, VDD)
+NET_TOLERANCE = deck.settle_tolerance(0.0, VDD)
+
+
+@pytest.mark.parametrize("share, expected", [(0.99, True), (1.01, False)])
+def test_q_that_moves_in_an_energy_bench_fails(share, expected):
+    row = quiet_row({(2, "f"): {"v": VDD - share * Q_TOLERANCE}})
+    if expected:
+        parse_clock(row)
+    else:
+        with pytest.raises(JobError, match="Q moved to 3.2985 V in state !CLK & D & Q"):
+            parse_clock(row)
+
+
+@pytest.mark.parametrize("share, expected", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("level", [0.0, VDD])
+def test_driven_net_off_its_rail_at_the_window_end_fails(share, expected, level):
+    away = level + share * NET_TOLERANCE if level == 0.0 else level - share * NET_TOLERANCE
+    row = quiet_row({(1, "r"): {"m": away}})
+    if expected:
+        parse_clock(row)
+    else:
+        with pytest.raises(JobError, match="m 6.12 mV from a rail at the end of the rising window in state !CLK & !D & !Q"):
+            parse_clock(row)
+
+
+@pytest.mark.parametrize("step, expected", [(2e-11, True), (2.01e-11, False), (0.0, False)])
+def test_energy_bench_step_past_the_ceiling_fails(step, expected):
+    if expected:
+        parse_clock(quiet_row(step=step))
+    else:
+        with pytest.raises(JobError, match="lies outside 0 to 20 ps"):
+            parse_clock(quiet_row(step=step))
 
 
 # RUNS
@@ -258,7 +373,7 @@ def test_runt_pulse_keeps_its_fifty_percent_times(tmp_path):
     spec = flop.Search("high", "rise", 0.3, 3.0)
     capture = spec.timeline()[0]
     lines = ["* runt pulse", "VC1 c 0 pwl(0 0 0.1n 0)", "R1 c 0 1k", ".control", "let x = 2e-10",
-             *flop.clock_lines(spec, VDD, capture), f"tran 10p {capture + 2:.3f}n",
+             f"let capture = {capture * 1e-9:.9e}", *flop.clock_lines(spec, VDD), f"tran 10p {capture + 2:.3f}n",
              "meas tran up when v(c)=1.65 rise=1", "meas tran down when v(c)=1.65 fall=1",
              "meas tran top max v(c)", 'echo "keel $&up $&down $&top"', ".endc", ".end"]
     up, down, top = records(execute(Job("runt", "\n".join(lines) + "\n", "test"), tmp_path / "runt"), "runt", 3)[0]
@@ -267,14 +382,40 @@ def test_runt_pulse_keeps_its_fifty_percent_times(tmp_path):
     assert top < VDD * 0.53
 
 
+@pytest.mark.parametrize("kind, edge, offset", [("setup", "rise", 0.05), ("setup", "rise", -0.08), ("hold", "fall", 0.06),
+                                                ("hold", "fall", -0.03), ("high", "rise", 0.4), ("low", "fall", 0.4)])
+def test_trial_starts_at_the_first_edge_and_ends_after_the_pushed_settle(kind, edge, offset, tmp_path):
+    """A trial's first edge starts at SHARP_NS, and the trial ends TRIAL_MARGIN_NS after its last 50 % time
+    of CLK or D plus the reference's settling pushed out by PUSH_OUT. The reference keeps its own times."""
+    spec = flop.Search(kind, edge, 0.3, 0.3)
+    settled = 0.5
+    lines = ["* trial times", "V1 a 0 1", "R1 a 0 1k", ".control", f"set settled = \"{settled * 1e-9:g}\""]
+    for k in (0, 1):
+        lines += [f"let k = {k}", f"let x = {offset * 1e-9:g}", *flop.time_lines(spec, 2.0, 4.0), 'echo "keel $&capture $&end"']
+    lines += ["op", ".endc", ".end"]
+    (reference_capture, reference_end), (capture, end) = (
+        (value * 1e9 for value in row) for row in records(execute(Job("times", "\n".join(lines) + "\n", "test"), tmp_path / "t"), "t", 2))
+    assert (reference_capture, reference_end) == (pytest.approx(2.0), pytest.approx(4.0))
+
+    rd, rc = spec.d_ramp, spec.clk_ramp
+    clock = [capture - rc / 2]
+    data = {"setup": [capture - offset - rd / 2], "hold": [capture + offset - rd / 2]}.get(kind, [])
+    closing = {"high": [capture + offset], "low": [capture - offset - rc / 2]}.get(kind, [])
+    assert min(clock + data + closing) == pytest.approx(flop.SHARP_NS)
+    last = max([capture] + {"setup": [capture - offset], "hold": [capture + offset], "high": [capture + offset]}.get(kind, []))
+    assert end == pytest.approx(last + (1 + search.PUSH_OUT) * settled + flop.TRIAL_MARGIN_NS)
+
+
 def test_search_on_the_schematic_replays(tmp_path):
     """One setup search through ngspice and the replay, on the stand-in netlist."""
     spec = flop.Search("setup", "rise", 0.005, 0.005)
     ports = deck.ports(NETLIST.read_text(), CELL)
     log = execute(Job("search", flop.search_deck(CELL, NETLIST.resolve(), ports, TT, spec), "flop"), tmp_path / "search")
-    value, reference, bracket = flop.constraint(log, "search", spec, VDD)
+    value, reference, step, bracket = flop.constraint(log, "search", spec, VDD)
     assert bracket[0] < value <= bracket[1]
     assert 0.2 < reference < 1.0
+    assert step < deck.LONGEST_STEP_NS
+    assert all(run.step == pytest.approx(step) for run in runs(log, "search"))
     assert len(runs(log, "search")) == search.STEPS + 3
 
 

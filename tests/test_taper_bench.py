@@ -135,9 +135,11 @@ def test_deck_steps_on_both_edges_of_y():
     # 20-piece ramps up at 100 ps and down at 4783.3333 ps, each 33.3333 ps long
     assert f"VIN n_B 0 pwl({deck.pulse(0.1, 0.02 / 0.6, 0.1 + 0.02 / 0.6 + 4.65, 3.3)})" in lines
     values = text.split("VIN n_B 0 pwl(")[1].split(")")[0].split()
-    assert len(values) == 2 * (1 + 2 * (deck.RAMP_PIECES + 1))
+    corners = len(deck.ramp(0.0, 1.0, 0.0, 1.0))
+    assert len(values) == 2 * (1 + 2 * corners)
     assert values[2:6] == ["100.0000p", "0", "101.6667p", "0.165"]
-    assert values[-4:] == ["4815.0000p", "0.165", "4816.6667p", "0"]
+    assert values[2 * (1 + deck.RAMP_PIECES):2 * (2 + deck.RAMP_PIECES)] == ["133.3333p", "3.3"]
+    assert values[2 * (1 + corners):2 * (1 + corners) + 4] == ["4783.3333p", "3.3", "4785.0000p", "3.135"]
     control = lines[lines.index(".control"):]
     transient = deck.stepped_transient([("n_Y", False, None), ("n_Y", True, None)], 3.3, 9.4766667)
     start = control.index(transient[0])

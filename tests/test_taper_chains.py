@@ -438,8 +438,9 @@ def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
         line = f"V{name} n_{name} 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 0.0, 3.3), 0.0)})"
         assert line in nand
         values = line.split("pwl(")[1].rstrip(")").split()
-        assert len(values) == 2 * (deck.RAMP_PIECES + 2)
-        assert values[:6] == ["0", "0", "100.0000p", "0", "101.6667p", "0.165"] and values[-2:] == ["133.3333p", "3.3"]
+        assert len(values) == 2 * (1 + len(deck.ramp(0.0, 1.0, 0.0, 1.0)))
+        assert values[:6] == ["0", "0", "100.0000p", "0", "101.6667p", "0.165"]
+        assert values[2 * (1 + deck.RAMP_PIECES):2 * (2 + deck.RAMP_PIECES)] == ["133.3333p", "3.3"]
     transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.7333333)
     start = nand.index(transient[0])
     assert nand[start:start + len(transient)] == transient

@@ -27,12 +27,13 @@ def logged(log, name):
 
 def chain_window(text):
     """Start and end of the output fall's window, in ps: from the start of the input's rise to the start of its fall.
-    Each ramp has RAMP_PIECES + 1 corners after the level at time zero."""
+    The level at time zero is followed by the corners of two ramps as deck.ramp writes them."""
     values = POINTS.search(text).group(1).split()
     times = [float(time.rstrip("p")) if time.endswith("p") else float(time) * 1e12 for time in values[0::2]]
-    if len(times) != 1 + 2 * (deck.RAMP_PIECES + 1):
-        raise ValueError(f"the input has {len(times)} corners, expected two ramps of {deck.RAMP_PIECES} pieces")
-    return times[1], times[deck.RAMP_PIECES + 2]
+    corners = len(deck.ramp(0.0, 1.0, 0.0, 1.0))
+    if len(times) != 1 + 2 * corners:
+        raise ValueError(f"the input has {len(times)} corners, expected two ramps of {corners}")
+    return times[1], times[1 + corners]
 
 
 # BUILDS

@@ -106,10 +106,10 @@ def test_bad_load_inverter_fails(edit, message):
 
 
 # DECKS
-# Windows of 33.3333 ps of ramp plus 1.5 ns plus 105 ns/pF of 30 fF, 4.6833 ns, from 100 ps
+# Windows of 33.3333 ps of ramp plus 1.5 ns plus 90 ns/pF of 30 fF, 4.2333 ns, from 100 ps
 @pytest.mark.parametrize("cell, kind, chain, other, time, source, window", [
-    ("keel_hv_nand3_1_a085", "nmos", "d_f", "d_r", "fall_time", "VSN", "from=100.0000p to=4783.3333p"),
-    ("keel_hv_nor3_1_a085", "pmos", "d_r", "d_f", "rise_time", "VSP", "from=4783.3333p to=9466.6667p"),
+    ("keel_hv_nand3_1_a085", "nmos", "d_f", "d_r", "fall_time", "VSN", "from=100.0000p to=4333.3333p"),
+    ("keel_hv_nor3_1_a085", "pmos", "d_r", "d_f", "rise_time", "VSP", "from=4333.3333p to=8566.6667p"),
 ])
 def test_deck_takes_the_chain_edge(cell, kind, chain, other, time, source, window):
     text = bench.gate_deck(circuit(cell), kind, "cell.spice", "inv.spice", "probe.spice",
@@ -124,30 +124,30 @@ def test_deck_takes_the_chain_edge(cell, kind, chain, other, time, source, windo
     assert f"meas tran q_lead integ i({source}) {window}" in lines
     assert "let e_lead = 3.3 * q_lead" in lines
     assert "VA n_A 0 dc 3.3" in text or "VA n_A 0 dc 0" in text
-    assert "meas tran v_f find v(n_Y) at=4783.3333p" in lines and "meas tran v_r find v(n_Y) at=9466.6667p" in lines
-    assert "meas tran p_f find v(load0) at=4783.3333p" in lines and "meas tran p_r find v(load0) at=9466.6667p" in lines
+    assert "meas tran v_f find v(n_Y) at=4333.3333p" in lines and "meas tran v_r find v(n_Y) at=8566.6667p" in lines
+    assert "meas tran p_f find v(load0) at=4333.3333p" in lines and "meas tran p_r find v(load0) at=8566.6667p" in lines
 
 
 def test_deck_steps_on_both_edges_of_y():
     text = bench.gate_deck(circuit("keel_hv_nand3_1_a085"), "nmos", "cell.spice", "inv.spice", "probe.spice",
                            ["A", "B", "C", "Y", "VDD", "VSS"], TT, "B", 0.02)
     lines = text.splitlines()
-    # 20-piece ramps up at 100 ps and down at 4783.3333 ps, each 33.3333 ps long
-    assert f"VIN n_B 0 pwl({deck.pulse(0.1, 0.02 / 0.6, 0.1 + 0.02 / 0.6 + 4.65, 3.3)})" in lines
+    # 20-piece ramps up at 100 ps and down at 4333.3333 ps, each 33.3333 ps long
+    assert f"VIN n_B 0 pwl({deck.pulse(0.1, 0.02 / 0.6, 0.1 + 0.02 / 0.6 + 4.2, 3.3)})" in lines
     values = text.split("VIN n_B 0 pwl(")[1].split(")")[0].split()
     corners = len(deck.ramp(0.0, 1.0, 0.0, 1.0))
     assert len(values) == 2 * (1 + 2 * corners)
     assert values[2:6] == ["100.0000p", "0", "101.6667p", "0.165"]
     assert values[2 * (1 + deck.RAMP_PIECES):2 * (2 + deck.RAMP_PIECES)] == ["133.3333p", "3.3"]
-    assert values[2 * (1 + corners):2 * (1 + corners) + 4] == ["4783.3333p", "3.3", "4785.0000p", "3.135"]
+    assert values[2 * (1 + corners):2 * (1 + corners) + 4] == ["4333.3333p", "3.3", "4335.0000p", "3.135"]
     control = lines[lines.index(".control"):]
-    transient = deck.stepped_transient([("n_Y", False, None), ("n_Y", True, None)], 3.3, 9.4766667)
+    transient = deck.stepped_transient([("n_Y", False, None), ("n_Y", True, None)], 3.3, 8.5766667)
     start = control.index(transient[0])
     assert control[start - 1] == "option method=gear"
     assert control[start:start + len(transient)] == transient
     assert "meas tran edge0 trig v(n_Y) val=2.64 fall=1 targ v(n_Y) val=0.66 fall=1" in transient
     assert "meas tran edge1 trig v(n_Y) val=0.66 rise=1 targ v(n_Y) val=2.64 rise=1" in transient
-    assert "tran $step 9476.6667p 0 $step" in transient
+    assert "tran $step 8576.6667p 0 $step" in transient
 
 
 def test_reference_deck_runs_one_fixed_step():

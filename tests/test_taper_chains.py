@@ -432,7 +432,7 @@ def test_deck_holds_the_far_and_near_rails_without_uic():
 
 
 def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
-    # The run stops 100 ps plus 33.3333 ps of ramp plus 0.6 ns plus 150 ns/pF of 20 fF after time zero.
+    # The run stops 100 ps plus 33.3333 ps of ramp plus 0.5 ns plus 150 ns/pF of 20 fF after time zero.
     nand = chains.region1_deck(chains.wiring(NAND_NETLIST, NAND), "cell.spice", TT, 20.0).splitlines()
     for name in ("A", "B", "C"):
         line = f"V{name} n_{name} 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 0.0, 3.3), 0.0)})"
@@ -441,12 +441,12 @@ def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
         assert len(values) == 2 * (1 + len(deck.ramp(0.0, 1.0, 0.0, 1.0)))
         assert values[:6] == ["0", "0", "100.0000p", "0", "101.6667p", "0.165"]
         assert values[2 * (1 + deck.RAMP_PIECES):2 * (2 + deck.RAMP_PIECES)] == ["133.3333p", "3.3"]
-    transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.7333333)
+    transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.6333333)
     start = nand.index(transient[0])
     assert nand[start:start + len(transient)] == transient
     assert "meas tran edge0 trig v(n_Y) val=2.64 fall=1 targ v(n_Y) val=0.66 fall=1" in transient
-    assert "tran $step 3733.3333p 0 $step" in transient
-    assert "meas tran settled find v(n_Y) at=3723.3333p" in nand and 'echo "keel $step $&delay $&edge $&settled"' in nand
+    assert "tran $step 3633.3333p 0 $step" in transient
+    assert "meas tran settled find v(n_Y) at=3623.3333p" in nand and 'echo "keel $step $&delay $&edge $&settled"' in nand
 
     nor = chains.region1_deck(chains.wiring(NOR_NETLIST, NOR), "cell.spice", TT, 20.0, settle=(1.0, 0.0))
     assert f"VC n_C 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 3.3, 0.0), 3.3)})" in nor

@@ -27,12 +27,12 @@ TIMES = ("transition_chain_ns", "fall_time_ns")
 
 # STEP AND WINDOW
 # The step follows both edges of Y. Each window is the ramp plus SETTLE (ns, ns per pF) at WINDOW_LOAD_PF,
-# 4.65 ns, the gate arcs' allowance. Y must end it within deck.settle_tolerance of its rail at
-# WINDOW_LOAD_PF, and the probe's output within the tolerance at its own 5 fF, or the job fails. In 15 ns
-# windows of alphas 1 and 0.7 at tt and ss, every input and both slews, Y settled at most 3.74 ns after
-# the ramp (keel_hv_nand4_1_a070 input D, 20 ps, ss) and the probe's output 1.76 ns.
+# 4.2 ns. Y must end it within deck.settle_tolerance of its rail at WINDOW_LOAD_PF, and the probe's output
+# within the tolerance at its own 5 fF, or the job fails. In 15 ns windows of alphas 1 and 0.7 at tt and
+# ss, every input and both slews, Y settled at most 3.74 ns after the ramp (keel_hv_nand4_1_a070 input D,
+# 20 ps, ss) and the probe's output 1.76 ns.
 EDGES = [("n_Y", False, None), ("n_Y", True, None)]
-SETTLE = (deck.SETTLE_NS, deck.SETTLE_NS_PER_PF)
+SETTLE = (1.5, 90.0)
 # At a step of a twentieth of Y's edge the trapezoidal rule rings in the probe's source currents long
 # after the edge, about 250 nA on alternate steps, and the clipped smaller lead rectifies it: up to
 # 0.98 fJ too much short-circuit energy (keel_hv_nand4_1_a100 input D, 20 ps, ss). Gear damps it.

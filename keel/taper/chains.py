@@ -31,9 +31,9 @@ SETTLED = 0.01                    # share of the swing from its rail at the .ic 
 # The run ends the ramp plus SETTLE (ns, ns per pF of C_L) after the edge, and Y must end it within
 # deck.settle_tolerance of its rail at C_L, or the job fails. In runs of 3 ns plus 400 ns/pF, alphas 1 and
 # 0.7 at tt and ss and r from 0.02 to 20, Y settled at most 0.43 ns after the ramp at r = 0.02
-# (keel_hv_chain3p_a100, ss) and 7.27 ns at r = 20 (keel_hv_chain4n_a070, ss, 144 ns/pF), where SETTLE
-# gives 8.19 ns.
-SETTLE = (0.6, 150.0)
+# (keel_hv_chain3p_a100, ss), where SETTLE gives 0.51 ns, and 7.27 ns at r = 20 (keel_hv_chain4n_a070, ss,
+# 144 ns/pF), where it gives 8.09 ns.
+SETTLE = (0.5, 150.0)
 WAVEFORM = "region1.txt"
 CHAIN_EDGE = {"nmos": "fall", "pmos": "rise"}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}

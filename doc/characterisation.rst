@@ -101,6 +101,56 @@ Each window ends on a settle tolerance taken from the energy bound: the output m
 
 The taper study's gate and chain benches and the flip-flop's CLK to Q deck use the same rule.
 
+Flip-flop step and windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+keel_hv_dff_1 follows the same rule in keel/characterise/flop.py, with windows and searches of its own.
+
+- CLK to Q. The CLK ramp has 20 pieces, and ``stepped_transient`` takes the step from both Q edges after the CLK edge. Each window is the ramp plus 1.2 ns plus 42 ns per pF, and the job fails unless Q ends it within the settle tolerance of its rail.
+- Clock and data energy. Nothing switches Q, so both benches run at the 20 ps ceiling with 20-piece ramps and a window of the ramp plus 1.5 ns. The job fails unless Q ends each window within the settle tolerance for its 15 fF, and each driven net (clkn, clkp, dn, m, mb, s, sb) within the tolerance of a node of 5 fF alone (6.1 mV at 3.3 V) of a rail. The inner nodes of the keeper stacks float between two devices that are off, so they are not checked.
+- Constraint searches. The reference run goes first at the 20 ps ceiling, and again at a twentieth of Q's 20 % to 80 % transition where that is finer. Every trial then runs at that step, because a failing trial has no Q edge to follow (review R27). The log gives the step and both transitions in a ``keel step`` line and the step of every run. keel/characterise/search.py fails the job unless the step is the rule's, the transition spans 10 steps or more and every run took the search's step. The steps came out at 5.1 to 5.4 ps at tt, 7.7 to 8.3 ps at ss and 3.7 to 3.9 ps at ff.
+
+The allowances come from long-window runs of the CLK to Q deck (4 ns plus 150 ns per pF) and of both energy benches (4 ns) over the whole grid at tt, ss and ff, which recorded the last time Q or a driven net lay outside its tolerance. The slowest Q edge is the rise at ss after a 5 ps CLK slew, at 0.86 ns after the ramp at 1 fF, 1.21 ns at 15 fF and 5.82 ns at 120 fF. The slave nets settle later than Q at small loads (1.06 ns at ss and 1 fF), so the constant covers them too. In the energy benches the master's held node is the slowest, 1.30 ns after a sharp rising CLK at ss. Against the long windows, no CLK to Q delay or transition moved by more than 0.03 ps, and the supply charge differs by at most 0.23 fJ (ff, 120 fF), under 0.02 % of that edge's energy.
+
+A trial rests until its first edge starts at 20 ps, and it ends 0.2 ns after the time at which Q of a run pushed out by the allowed 10 % would have settled within 1 %. That time is counted from the trial's last 50 % point of CLK or D, as the reference's Q settled from its own CLK edge. The reference keeps its long setup and its full window. With the margin at 3 ns, every one of the 144 constraints at tt, ss and ff came out the same, as it did with 0.15 ns. The D and CLK edges of a search are plain straight ramps, since a search measures no charge. With 20 pieces, three searches at ff took 11 to 18 % more time points and moved by 0.09 ps at most.
+
+The figures below are from ``python -m keel.characterise keel_hv_dff_1 --corners tt ss ff --workers 2`` at commit 47e9d36 on 2026-12-23 under ``taskset -c 2,3``, against the job records of the earlier rule on the same machine (four cores). The ngspice CPU of one time point varied by about 15 % between runs of the same decks on this machine, and ff came out at 174 to 179 s in three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earlier rule: time points, ngspice CPU (s)
+     - this rule: time points, ngspice CPU (s)
+   * - tt
+     - 244,452, 91.1
+     - 416,219, 163.9
+   * - ss
+     - 231,234, 82.6
+     - 324,669, 124.6
+   * - ff
+     - 255,855, 96.5
+     - 512,850, 177.3
+
+Against the committed Liberty of the earlier rule, no CLK to Q delay moved by more than 0.50 ps (ff cell_fall, 0.3 ns, 120 fF) and no transition by more than 0.13 ps. The largest constraint moves are the ff high pulse at a 5 ps CLK slew (178.29 ps to 182.15 ps), the ss hold of a rising D at 5 ps D and 3 ns CLK slews (331.88 ps to 328.65 ps) and the tt hold of a falling D at 3 ns D and 5 ps CLK slews (-286.26 ps to -283.18 ps). Each is within one halving of its bracket. 25 of the 126 constraint figures moved by more than 0.5 ps.
+
+tests/test_dff_cross.py holds two constraints against a deck of its own, which stores the old level with a sharp CLK pulse and applies the same pass criterion on a 1 ps grid of offsets at a 1 ps step, 5 ps each side of the search's figure:
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - search
+     - scan
+   * - tt setup of a rising D, 0.3 ns D and CLK slews (the middle of the table)
+     - 58.43 ps
+     - 58 ps
+   * - ff hold of a rising D, 0.3 ns D slew, 3 ns CLK slew
+     - 117.66 ps
+     - 120 ps, a listed miss
+
+The ff hold is the point of review R27 (117.74 ps listed, 119.3 ps by a second simulation). The step is not its cause, since the same search at a 1 ps step also gives 117.66 ps. The two benches start from different states. The master keeper's inner node mkn lies between two devices that are off. The search's operating point (set with ``.nodeset``) leaves it at its DC level of 1.63 V, while after the scan's storing CLK pulse it sits at -0.28 V, and still does 10 ns later. A rest of 0.8, 3 or 10 ns before the capturing edge left the scan's boundary at 120 ps. We take the start of mkn, which meets m once clkp rises, to be the cause, but no run has set mkn alone. The search's bench is unchanged in this step, and the miss stays listed.
+
 Step reference
 ~~~~~~~~~~~~~~
 

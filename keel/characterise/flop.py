@@ -19,7 +19,7 @@ STATE_PINS = ("CLK", "D", "Q")
 SETTLE_NS = 1.2
 SETTLE_NS_PER_PF = 42.0
 # The clock and data benches switch internal nodes alone. The slowest is the master's held node after a
-# sharp rising CLK, 1.31 ns after the ramp at ss in the same kind of run.
+# sharp rising CLK, 1.30 ns after the ramp at ss in the same kind of run.
 QUIET_SETTLE_NS = 1.5
 # A trial ends this long after its Q would have settled (time_lines). Every constraint at tt, ss and ff
 # came out the same with 0.15 ns and with 3 ns in the runs of the step rule's landing.

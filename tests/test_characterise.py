@@ -254,7 +254,7 @@ def test_stepped_transient_resolves_a_short_output_edge(tmp_path):
     20 ps is longer than the edge, so only the second run can measure it."""
     tau = 10e-12
     body = ["* stepped transient on an RC node", "VIN a 0 pwl(0 0 100p 0 100.1p 3.3 600p 3.3 600.1p 0)",
-            "R1 a y 10k", f"C1 y 0 {tau / 10e3:g}", ".control",
+            "R1 a y 10k", f"C1 y 0 {tau / 10e3:g}", *deck.grid_sources(2), ".control",
             *deck.stepped_transient([("y", True, None), ("y", False, None)], 3.3, 1.2),
             deck.transition("rise", "y", 3.3, True), deck.transition("fall", "y", 3.3, False),
             'echo "keel $step $&rise $&fall"', ".endc", ".end"]
@@ -270,7 +270,8 @@ def test_stepped_transient_resolves_a_short_output_edge(tmp_path):
 def test_second_pass_follows_the_shorter_edge_in_both_orders(tmp_path, first, second):
     """Two RC nodes of different time constants; the step is a twentieth of the shorter edge's first-pass reading."""
     body = ["* two RC nodes", "VIN a 0 pwl(0 0 100p 0 100.1p 3.3 2n 3.3 2.0001n 0)",
-            "R1 a y 10k", f"C1 y 0 {first / 10e3:g}", "R2 a z 10k", f"C2 z 0 {second / 10e3:g}", ".control",
+            "R1 a y 10k", f"C1 y 0 {first / 10e3:g}", "R2 a z 10k", f"C2 z 0 {second / 10e3:g}",
+            *deck.grid_sources(2), ".control",
             *deck.stepped_transient([("y", True, None), ("z", False, None)], 3.3, 3.0),
             deck.transition("y_rise", "y", 3.3, True), deck.transition("z_fall", "z", 3.3, False),
             'echo "keel $step $&y_rise $&z_fall"', ".endc", ".end"]

@@ -29,10 +29,15 @@ OWN_PF = 0.005
 
 # TIME STEP
 # ngspice's meas interpolates linearly between time points, so an output edge that spans only a few
-# steps reads long. Each run goes first at the ceiling, LONGEST_STEP_NS, and again at a twentieth of the
-# shortest output transition that the first pass found, where that is the finer step.
+# points reads long. Each run goes first at the ceiling, LONGEST_STEP_NS. Where a twentieth of the
+# shortest output transition that the first pass found is finer, the run goes again at the same ceiling
+# with a PWL source of its own for each edge, whose corners, a fine step apart, are breakpoints over the
+# edge and GRID_MARGIN_NS either side of it. The solver takes a point at every corner, so the edge gets
+# the fine step and the rest of the window keeps the ceiling.
 STEPS_PER_EDGE = 20
 LONGEST_STEP_NS = 0.02
+# Twice the ceiling, which bounds how far the first pass can misplace an edge
+GRID_MARGIN_NS = 0.04
 # A transition in the tables that spans fewer steps than this fails its job.
 LEAST_STEPS = 10
 
@@ -104,19 +109,42 @@ def transition(name, node_name, vdd, rises, after_ns=None):
             f"targ v({node_name}) val={second:g} {sense}=1{delay}")
 
 
+def grid_sources(count):
+    """Netlist lines of the breakpoint sources of stepped_transient, one for each of count edges."""
+    return [line for index in range(count)
+            for line in (f"VGRID{index} stepgrid{index} 0 pwl(0 0 1 0)", f"RGRID{index} stepgrid{index} 0 1k")]
+
+
 def stepped_transient(edges, vdd, stop_ns, indent=""):
-    """Control lines of a transient whose step follows the output edges.
+    """Control lines of a transient whose step follows the output edges. The deck must hold
+    grid_sources(len(edges)).
 
     edges lists (node, rises, after_ns) of every output edge of the run, each of which must happen. The
-    first pass runs at LONGEST_STEP_NS and the second, where it is finer, at a twentieth of the shortest of
-    them. The step used is left in the variable 'step', in seconds."""
-    lines = [f"set step = {LONGEST_STEP_NS * 1e-9:.6e}", f"tran $step {ps(stop_ns)} 0 $step"]
+    first pass runs at LONGEST_STEP_NS; the second, where it is finer, puts a corner every twentieth of the
+    shortest of them over each edge. The step used is left in the variable 'step', in seconds."""
+    lines = [f"alter @VGRID{index}[pwl] = [ 0 0 1 0 ]" for index in range(len(edges))]
+    lines += [f"set step = {LONGEST_STEP_NS * 1e-9:.6e}", f"tran $step {ps(stop_ns)} 0 $step"]
     for index, (node_name, rises, after_ns) in enumerate(edges):
-        lines.append(transition(f"edge{index}", node_name, vdd, rises, after_ns))
+        first, second = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if rises else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
+        sense = "rise" if rises else "fall"
+        delay = "" if after_ns is None else f" td={ps(after_ns)}"
+        lines += [transition(f"edge{index}", node_name, vdd, rises, after_ns),
+                  f"meas tran start{index} when v({node_name})={first:g} {sense}=1{delay}",
+                  f"meas tran end{index} when v({node_name})={second:g} {sense}=1{delay}"]
     lines.append(f"let fine = edge0 / {STEPS_PER_EDGE}")
     for index in range(1, len(edges)):
         lines += [f"if edge{index} / {STEPS_PER_EDGE} < fine", f"  let fine = edge{index} / {STEPS_PER_EDGE}", "end"]
-    lines += ["if fine < $step", '  set step = "$&fine"', f"  tran $step {ps(stop_ns)} 0 $step", "end"]
+    lines += ["if fine < $step", '  set step = "$&fine"']
+    for index in range(len(edges)):
+        lines += [f"  let corner = start{index} - {GRID_MARGIN_NS * 1e-9:.6e}",
+                  f"  let last = end{index} + {GRID_MARGIN_NS * 1e-9:.6e}",
+                  '  set grid = ""',
+                  "  while corner < last",
+                  '    set grid = "$grid $&corner 0"',
+                  "    let corner = corner + fine",
+                  "  end",
+                  f"  alter @VGRID{index}[pwl] = [ 0 0 $grid ]"]
+    lines += [f"  tran {LONGEST_STEP_NS * 1e-9:.6e} {ps(stop_ns)} 0 {LONGEST_STEP_NS * 1e-9:.6e}", "end"]
     return [indent + line for line in lines]
 
 
@@ -140,6 +168,7 @@ def arc_deck(cell, netlist, port_list, corner, pin, output, sides, slews, loads,
     for name in inputs:
         lines.append(f"V{name} {node(name)} 0 dc 0")
     lines.append(f"CL {node(output)} 0 1f")
+    lines += grid_sources(2)
     lines += [".control", "set num_threads=1"]
     middle = DELAY_THRESHOLD * vdd
     for index, (side, sense) in enumerate(sides):

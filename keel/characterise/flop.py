@@ -120,6 +120,7 @@ def arc_deck(cell, netlist, port_list, corner, slews, loads, settle=(SETTLE_NS, 
     lines.append(f"VCLK {node('CLK')} 0 pwl(0 0 0.1n 0)")
     for index, state in enumerate(ARC_STATES, 1):
         lines += [f"VD{index} {node('D')}{index} 0 dc {level(state.d, vdd)}", f"CL{index} {node('Q')}{index} 0 1f"]
+    lines += deck.grid_sources(len(ARC_STATES))
     lines += [".control", "set num_threads=1"]
     t0 = START_NS
     outputs = ((1, "r", True), (2, "f", False))

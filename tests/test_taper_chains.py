@@ -441,7 +441,7 @@ def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
         assert len(values) == 2 * (1 + len(deck.ramp(0.0, 1.0, 0.0, 1.0)))
         assert values[:6] == ["0", "0", "100.0000p", "0", "101.6667p", "0.165"]
         assert values[2 * (1 + deck.RAMP_PIECES):2 * (2 + deck.RAMP_PIECES)] == ["133.3333p", "3.3"]
-    transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.6333333)
+    transient = deck.stepped_transient([("n_Y", False, None)], 3.3, 3.6333333, whole=True)
     start = nand.index(transient[0])
     assert nand[start:start + len(transient)] == transient
     assert "meas tran edge0 trig v(n_Y) val=2.64 fall=1 targ v(n_Y) val=0.66 fall=1" in transient
@@ -450,7 +450,7 @@ def test_deck_ramps_in_pieces_and_steps_on_the_output_edge():
 
     nor = chains.region1_deck(chains.wiring(NOR_NETLIST, NOR), "cell.spice", TT, 20.0, settle=(1.0, 0.0))
     assert f"VC n_C 0 pwl({deck.pwl(deck.ramp(0.1, 0.02 / 0.6, 3.3, 0.0), 3.3)})" in nor
-    assert "\n".join(deck.stepped_transient([("n_Y", True, None)], 3.3, 1.1333333)) in nor
+    assert "\n".join(deck.stepped_transient([("n_Y", True, None)], 3.3, 1.1333333, whole=True)) in nor
 
 
 def result(step=1.6667e-12, delay=1.8e-10, edge=2.8e-10, settled=0.0):

@@ -115,14 +115,16 @@ def grid_sources(count):
             for line in (f"VGRID{index} stepgrid{index} 0 pwl(0 0 1 0)", f"RGRID{index} stepgrid{index} 0 1k")]
 
 
-def stepped_transient(edges, vdd, stop_ns, indent=""):
+def stepped_transient(edges, vdd, stop_ns, indent="", whole=False):
     """Control lines of a transient whose step follows the output edges. The deck must hold
     grid_sources(len(edges)).
 
     edges lists (node, rises, after_ns) of every output edge of the run, each of which must happen. The
     first pass runs at LONGEST_STEP_NS; the second, where it is finer, puts a corner every twentieth of the
-    shortest of them over each edge. The step used is left in the variable 'step', in seconds."""
-    lines = [f"alter @VGRID{index}[pwl] = [ 0 0 1 0 ]" for index in range(len(edges))]
+    shortest of them over each edge, or with whole takes that step as the ceiling of the whole run, for a
+    bench that reads its waveform away from the edges. The step used is left in the variable 'step', in
+    seconds."""
+    lines = [] if whole else [f"alter @VGRID{index}[pwl] = [ 0 0 1 0 ]" for index in range(len(edges))]
     lines += [f"set step = {LONGEST_STEP_NS * 1e-9:.6e}", f"tran $step {ps(stop_ns)} 0 $step"]
     for index, (node_name, rises, after_ns) in enumerate(edges):
         first, second = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if rises else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
@@ -135,6 +137,8 @@ def stepped_transient(edges, vdd, stop_ns, indent=""):
     for index in range(1, len(edges)):
         lines += [f"if edge{index} / {STEPS_PER_EDGE} < fine", f"  let fine = edge{index} / {STEPS_PER_EDGE}", "end"]
     lines += ["if fine < $step", '  set step = "$&fine"']
+    if whole:
+        return [indent + line for line in lines + [f"  tran $step {ps(stop_ns)} 0 $step", "end"]]
     for index in range(len(edges)):
         lines += [f"  let corner = start{index} - {GRID_MARGIN_NS * 1e-9:.6e}",
                   f"  let last = end{index} + {GRID_MARGIN_NS * 1e-9:.6e}",

@@ -124,6 +124,7 @@ def gate_deck(circuit, kind, netlist, inverter, probe_file, port_list, corner, p
         transient = [f"option method={METHOD}", *deck.stepped_transient(EDGES, vdd, t2 + 0.01)]
     else:
         transient = [f"set step = {fixed_step_ns * 1e-9:.6e}", f"tran $step {deck.ps(t2 + 0.01)} 0 $step"]
+    lines += deck.grid_sources(len(EDGES))
     lines += [".control", "set num_threads=1",
               *transient,
               f"wrdata {WAVEFORM} v({deck.node(pin)}) v(n_Y)",

@@ -201,7 +201,8 @@ def region1_deck(wiring_found, netlist, corner, load_ff, settle=None):
     source = inner(wiring_found.source_node)
     lines += [
         ".control", "set num_threads=1",
-        *deck.stepped_transient([("n_Y", edge == "rise", None)], vdd, stop),
+        # The plateau of the inner nodes is read from the waveform after Y's edge too.
+        *deck.stepped_transient([("n_Y", edge == "rise", None)], vdd, stop, whole=True),
         f"meas tran delay trig v({deck.node(wiring_found.inputs[0])}) val={middle:g} {input_sense}=1 "
         f"targ v(n_Y) val={middle:g} {edge}=1",
         f"meas tran edge trig v(n_Y) val={first:g} {edge}=1 targ v(n_Y) val={second:g} {edge}=1",

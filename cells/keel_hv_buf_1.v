@@ -8,7 +8,7 @@ module keel_hv_buf_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.205766, 0.228258);
+    (A => X) = (0.205637, 0.228145);
   endspecify
 endmodule
 `endcelldefine

@@ -11,9 +11,9 @@ module keel_hv_dff_1 (D, CLK, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.535416, 0.608978);
-    $setuphold(posedge CLK, posedge D, 0.0585091, 0.000776937);
-    $setuphold(posedge CLK, negedge D, -0.051837, 0.112063);
+    (posedge CLK => (Q +: D)) = (0.535454, 0.609135);
+    $setuphold(posedge CLK, posedge D, 0.0584331, 0.000898938);
+    $setuphold(posedge CLK, negedge D, -0.0519, 0.112048);
     $width(posedge CLK, 0.34375);
     $width(negedge CLK, 0.372656);
   endspecify

@@ -8,7 +8,7 @@ module keel_hv_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.165054, 0.146724);
+    (A => Y) = (0.165023, 0.146708);
   endspecify
 endmodule
 `endcelldefine

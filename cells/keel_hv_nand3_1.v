@@ -8,9 +8,9 @@ module keel_hv_nand3_1 (A, B, C, Y);
   assign Y = ~(A & B & C);
 
   specify
-    (A => Y) = (0.173661, 0.192005);
-    (B => Y) = (0.186047, 0.175025);
-    (C => Y) = (0.197528, 0.156736);
+    (A => Y) = (0.17363, 0.191795);
+    (B => Y) = (0.186086, 0.174597);
+    (C => Y) = (0.197562, 0.156603);
   endspecify
 endmodule
 `endcelldefine

@@ -8,9 +8,9 @@ module keel_hv_nor3_1 (A, B, C, Y);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.254696, 0.15614);
-    (B => Y) = (0.238885, 0.173515);
-    (C => Y) = (0.224199, 0.18734);
+    (A => Y) = (0.254645, 0.156115);
+    (B => Y) = (0.238798, 0.173505);
+    (C => Y) = (0.224048, 0.187322);
   endspecify
 endmodule
 `endcelldefine

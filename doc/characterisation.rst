@@ -93,9 +93,11 @@ Time step
 
 ngspice's meas interpolates linearly between the time points of the run, and the cells take a step close to the largest allowed through a smooth edge. An output edge that spans only two or three steps therefore reads long. With a step set by the input ramp alone, keel_hv_buf_1 at tt (0.3 ns, 3 fF) had a 46.44 ps rise transition in the Liberty against 41.69 ps from a fixed 0.25 ps step. A step set by the input ramp is also the costly one: it ran the whole window of the sharpest slews at 1 ps or less, where the output edge is 95 to 680 ps long. The step of every point therefore follows the output edge (keel/characterise/deck.py, ``stepped_transient``):
 
-- The input ramp is a PWL source of 20 equal straight pieces. Every corner is a breakpoint, so ngspice takes at least 20 points on the ramp at any step, and the charge drawn by the input is resolved.
-- The point runs first at the 20 ps ceiling. Where a twentieth of the shorter of the two measured output transitions is finer, the point runs again with that step, and the figures are taken from the second run.
-- A job fails if any transition in its tables spans fewer than 10 steps. The step of every point is printed with its figures, so the check reads what was run.
+- The input ramp is a PWL source of 20 equal straight pieces, followed by flat corners 1, 2, 4 and so on to 128 ps after its end. Every corner is a breakpoint, so ngspice takes at least 20 points on the ramp at any step, and the charge drawn by the input and the inner nodes' answer to a sharp edge are resolved.
+- The point runs first at the 20 ps ceiling. Where a twentieth of the shorter of the two measured output transitions is finer, the point runs again at the same ceiling with a PWL source of its own for each output edge, whose corners lie that fine step apart from 40 ps before the edge's first threshold crossing to 40 ps after its second. The solver takes a point at every corner, so the edge gets the fine step and the rest of the window keeps the ceiling. The figures are taken from the second run.
+- A job fails if any transition in its tables spans fewer than 10 steps, or if ngspice stops a transient short ("Timestep too small"). The step of every point is printed with its figures, so the check reads what was run.
+
+The flat corners after the ramp were added once keel_hv_nor3_1 B to Y at ff (5 ps, 60 fF) read a fall energy 0.22 fJ from the reference at the 20 ps ceiling, and 0.05 fJ with them. The breakpoint sources replaced a second run with the fine step as the ceiling of the whole window, which took 19 % more time points on the thirteen cells other than the flip-flop (5.88 million against 4.94 million, at tt, ss and ff). The chain bench of the taper study keeps that older second run, because its plateau is read from the waveform after Y's edge.
 
 Each window ends on a settle tolerance taken from the energy bound: the output must be within 0.1 fJ / (vdd (C_L + 5 fF)) of its rail, the level at which the charge still to move on the load and on the cell's own output is worth 0.1 fJ. That is 0.27 mV at 120 fF and 3.0 V, and 5.1 mV at 1 fF and 3.3 V. The window's allowance after the ramp, 1.5 ns plus 105 ns per pF, comes from long-window runs of every logic cell over the whole grid at tt, ss and ff, which recorded the last time the output lay outside the tolerance. The slowest tail is the NOR3 (keel_hv_nor3_1 and the NOR3 of keel_hv_spare_1) at ss with a 5 ps falling input, which needs 0.66 ns at 1 fF, 1.72 ns at 15 fF and 11.83 ns at 120 fF. The constant part is longer than the output needs, because the inner nodes of a stack keep drifting after the output has settled: with an allowance of 0.8 ns plus 105 ns per pF, the keel_hv_nor3_1 C to Y rise delay at ss (5 ps, 1 fF) read 122.3 ps against 123.3 ps with the earlier 1.7 ns window, and its fall energy was 0.5 fJ lower. The earlier check passed with 1 % of the swing still to come, up to 10.8 fJ at ss and 120 fF (review R26).
 
@@ -168,29 +170,11 @@ The step rule is held against a reference of our own in keel/characterise/refere
 
 A missing or garbled run of either side, or an output that has not settled, fails the comparison.
 
-tests/test_step_reference.py runs three fixed points of each arc in CI: the 5 ps slew at 1 fF and at 120 fF, and the 3 ns slew at 120 fF. The arcs are keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt, ss and ff, and keel_hv_nor3_1 C to Y and keel_hv_nand4_1 D to Y at ss. C and D are the inputs at the rail, whose edge moves the charge of every inner node of the stack, and they have the longest delays of their cells at 5 ps (1 fF and 120 fF) in the committed ss Liberty. A point past the bound is kept as a listed miss with its figures. In a run of ``python -m pytest -q tests/test_step_reference.py`` at commit 6d554f5 on 2026-12-23, under ``taskset -c 7``, the 24 points cost 3.7 s of ngspice CPU for the characteriser's decks and 173.2 s for the reference (3.71 million time points), and the file took 180 s, the extraction of the four cells included. Every point passed. The closest point is keel_hv_nor3_1 C to Y at ss (5 ps, 120 fF), whose fall energy is 3.351 fJ against 3.515 fJ, 0.82 of the bound.
+tests/test_step_reference.py runs three fixed points of each arc in CI: the 5 ps slew at 1 fF and at 120 fF, and the 3 ns slew at 120 fF. The arcs are keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt, ss and ff, and keel_hv_nor3_1 C to Y and keel_hv_nand4_1 D to Y at ss. C and D are the inputs at the rail, whose edge moves the charge of every inner node of the stack, and they have the longest delays of their cells at 5 ps (1 fF and 120 fF) in the ss Liberty. A point past the bound is kept as a listed miss with its figures. In a run of ``python -m pytest -q -s tests/test_step_reference.py`` at commit d5e67e6 on 2026-12-23, under ``taskset -c 0,1``, the 24 points cost 4.3 s of ngspice CPU for the characteriser's decks (43,866 time points) and 199.2 s for the reference (3.71 million), and the file took 110 s. Every point passed. The closest point is keel_hv_nor3_1 C to Y at ss (5 ps, 120 fF), whose fall energy is 3.406 fJ against 3.513 fJ, 0.54 of the bound.
 
 ``make step-reference`` compares the whole grid of keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt and ss, or the arcs and corners given with ``ARGS="--arc CELL PIN OUTPUT --corners CORNER..."``. It writes build/step_reference/report.txt with the worst figure of each point, the worst overall and the CPU of both sides, and fails if any point is past the bound. It is run whenever the step rule or the windows change. Each arc is one job a side, as in ``make lib``.
 
-The run recorded here is ``make step-reference`` at commit 1557039 on 2026-12-23, under ``taskset -c 7`` with one worker (a run under ``taskset -c 4-7`` with four workers gave the same figures). No point lies past the bound, out of 224 points and 1344 figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - worst against the bound
-     - where
-   * - delay
-     - 62.399 ps against 62.541 ps (-0.143 ps, -0.23 %), 0.29 of the bound
-     - keel_hv_inv_1 cell_fall at tt, 3 ns, 3 fF
-   * - transition
-     - 165.254 ps against 164.855 ps (+0.399 ps, +0.24 %), 0.48 of the bound
-     - keel_hv_inv_1 rise_transition at tt, 1.5 ns, 1 fF
-   * - internal energy
-     - 0.608 fJ against 0.566 fJ (+0.042 fJ), 0.21 of the bound
-     - keel_hv_nand3_1 fall_power at ss, 5 ps, 1 fF
-
-The largest energy difference at any point is 0.10 fJ.
+The run recorded here is ``python -m keel.characterise.reference`` (the command of ``make step-reference``) at commit d5e67e6 on 2026-12-23, under ``taskset -c 4-7`` with four workers, 7.2 minutes of wall time. No point lies past the bound, out of 224 points and 1344 figures. The worst figure is the keel_hv_inv_1 fall energy at tt (0.3 ns, 1 fF), 16.569 fJ against 16.495 fJ (+0.074 fJ), 0.37 of the bound.
 
 .. list-table::
    :header-rows: 1
@@ -199,20 +183,22 @@ The largest energy difference at any point is 0.10 fJ.
      - characteriser: ngspice CPU (s), time points
      - reference: ngspice CPU (s), time points
    * - keel_hv_inv_1 A to Y at tt
-     - 3.0, 112,286
-     - 101.0, 4,256,664
+     - 3.2, 92,087
+     - 119.7, 4,259,352
    * - keel_hv_nand3_1 A to Y at tt
-     - 6.6, 101,070
-     - 246.1, 4,256,664
+     - 7.5, 90,215
+     - 278.0, 4,259,352
    * - keel_hv_inv_1 A to Y at ss
-     - 2.5, 92,029
-     - 99.9, 4,256,664
+     - 3.0, 82,427
+     - 121.7, 4,259,352
    * - keel_hv_nand3_1 A to Y at ss
-     - 6.0, 80,899
-     - 248.6, 4,256,664
+     - 6.7, 79,254
+     - 276.0, 4,259,352
    * - all four
-     - 18.0, 386,284
-     - 695.7, 17,026,656
+     - 20.4, 343,983
+     - 795.5, 17,037,408
+
+An earlier run of the same target at commit 1557039, before the flat corners after the ramp and the breakpoint sources, also had no point past the bound (worst 0.48 of it, a keel_hv_inv_1 rise transition at tt). Only inv_1 and nand3_1 were run over the whole grid. The other arcs are held at the CI points alone, and at ff only those of inv_1 and nand3_1 are.
 
 Energy
 ~~~~~~

@@ -198,3 +198,46 @@ The third round read the plan's sections on sequential cells, domino gates, the 
      - alpha_min from the narrowest width that the layout contacts, TEMPLATE.narrowest_device (Cont and 0.07 um of Activ on each side), which keel/cells/draw.py also reads.
      - tests/test_stack.py and tests/test_template.py (0.295 and 0.30 um, and the seven-high chain at 0.78, 0.7937 and 0.7938)
      - Covered now. alpha_min is 0.500 for the three-high NMOS chains, 0.630 for the four-high and 0.333 for the PMOS chain, and every alpha of the study lies above it.
+
+The fourth round (R23 to R27) read the plan's step-rule repair and profiled the characteriser's and the study's own decks. R24 and R25 concern the synthesised block and the drives issue, which will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 24 24 18 23
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status now
+   * - R23
+     - high
+     - A step-reference bench over the whole grid at a 0.25 ps step costs about 46 core-minutes, and the ramp_only_step fault reruns the step test in a copy, so the repair would break the CI budget.
+     - CI runs the reference at fixed points of each corner; the whole grid is a named target run when the rule changes.
+     - tests/test_step_reference.py, ``make step-reference``, doc/characterisation.rst (Step reference)
+     - Covered now. The CI test runs 24 points (three a corner of keel_hv_inv_1 and keel_hv_nand3_1 A to Y at tt, ss and ff, and of keel_hv_nor3_1 C to Y and keel_hv_nand4_1 D to Y at ss) for 203.5 s of ngspice CPU, and every point passes, the closest at 0.54 of the bound. The whole-grid target passed all 224 points of inv_1 and nand3_1 A to Y at tt and ss, the worst at 0.37 of the bound. The fault still runs only tests/test_characterise_step.py, and the patched rule reads the keel_hv_buf_1 fall transition 3.1 % long there.
+   * - R24
+     - high
+     - keel_hv's Liberty states no max_fanout, and RESET_B into every reset flip-flop is left unbuffered.
+     - Every corner's Liberty states default_max_fanout 8; the block's SDC sets it too.
+     - the drives issue's Liberty test and the synthesised block's sign-off
+     - Open, with those issues.
+   * - R25
+     - high
+     - The block sign-off reruns the bench about 60 times, which would take CI near 70 minutes on 2 cores.
+     - The bench is bounded by cycle counts to about 4 s for all runs, and ``--only function`` is measured before the block enters CI.
+     - the synthesised block's stage times
+     - Open, with the synthesised block.
+   * - R26
+     - medium
+     - The settle check passed with 1 % of the swing still to come, up to 10.8 fJ at ss and 120 fF.
+     - Each window ends on a settle tolerance from the energy bound, and its length comes from long-window runs at every corner.
+     - tests/test_characterise.py (just inside and just past the tolerance, the tolerance at three loads), the long-window runs in doc/characterisation.rst (Time step), the step-reference bench
+     - Covered now. The output must end each window within 0.1 fJ / (vdd (C_L + 5 fF)) of its rail, 0.27 mV at 120 fF and 3.0 V. The window is the ramp plus 1.5 ns plus 105 ns per pF, from runs of every logic cell over the whole grid at tt, ss and ff (slowest: the NOR3s at ss, 11.83 ns at 120 fF). The flip-flop, the gate bench and the chain bench have windows of their own, chosen the same way.
+   * - R27
+     - medium
+     - The flip-flop's searches ran every trial at a fixed 20 ps step, and a second simulation found one ff hold 1.5 to 2.3 ps optimistic.
+     - One step a search, from its reference run, for the reference and every trial, held by a 1 ps scan at the tt middle point and at the ff point.
+     - tests/test_characterise_flop.py (the step rule, the replay's checks of the step), tests/test_dff_cross.py (the two scans)
+     - Partly covered. Every search now runs at a twentieth of its reference's Q transition (3.7 to 8.3 ps). The tt middle setup is 58.43 ps against 58 ps by the scan. The ff hold stays 117.66 ps against 120 ps by the scan, a listed miss: the same search at a 1 ps step also gives 117.66 ps, so the step is not its cause, and the two benches start the master keeper's inner node at different levels. The searches now cost 1.4 to 1.9 times more time points than at the fixed 20 ps step, and keel_hv_dff_1 takes about 3 core-minutes a corner at ff (doc/ci_budget.rst).

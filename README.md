@@ -43,5 +43,5 @@ signoff/keel_hv.limits.toml must equal the locked copy of the specification. It 
 | flow/ | the OpenROAD-flow-scripts platform (flow/platform/keel_hv/) and the demonstrator block (flow/demo/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and results |
-| tools/ | venv set-up (tools/venv.sh) |
+| tools/ | venv set-up (tools/venv.sh) and the CI stage timer (tools/ci_times.sh, with tools/timed_shell.sh as make's shell) |
 | tests/ | unit tests, with inputs we write in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |

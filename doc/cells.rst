@@ -38,7 +38,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - 18.346
      - 18.35
      - sg13g2_nand3_1, 9.072
-     - NMOS chain 1.20, 1.13, 1.07 from VSS (alpha = 0.9437), PMOS 1.80 each
+     - NMOS chain 1.20, 1.135, 1.07 from VSS (alpha = 0.945), PMOS 1.80 each
    * - keel_hv_nand4_1
      - Y = !(A & B & C & D)
      - 9
@@ -66,7 +66,7 @@ Areas are the figures of ``signoff run signoff/keel_hv.toml`` (``make signoff``)
      - 44.554
      - none
      - none
-     - as keel_hv_nand3_1, keel_hv_nor3_1 and keel_hv_inv_1, each chain at its own alpha (0.9437 and 0.92)
+     - as keel_hv_nand3_1, keel_hv_nor3_1 and keel_hv_inv_1, each chain at its own alpha (0.945 and 0.92)
    * - keel_hv_tap_1
      - NWell and substrate ties
      - 2

@@ -250,7 +250,7 @@ Each job is one ngspice process (``set num_threads=1``) in its own folder, build
 Results at the middle grid point
 --------------------------------
 
-Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/tt.json, ss.json and ff.json of the ``make lib`` run at the picked alphas of 0.9437 (nand3), 0.956 (nand4) and 0.92 (nor3) (ps, rise and fall of the output).
+Delays at an input slew of 0.3 ns and a load of 15 fF, from build/characterise/tt.json, ss.json and ff.json of the ``make lib`` run at the picked alphas of 0.9437 (nand3), 0.956 (nand4) and 0.92 (nor3) (ps, rise and fall of the output). That run predates the step-rule repair, which moved the nand3 pick to 0.945, and the table was not run again. The committed lib/ files hold the present figures.
 
 .. list-table::
    :header-rows: 1

@@ -179,7 +179,7 @@ The third round read the plan's sections on sequential cells, domino gates, the 
      - Rescored from the study's figures with each weight moved by 0.05, the worst score rose strictly as alpha fell for every stack, so the best tapered alpha was always the measured alpha nearest 1 (0.95 after one refinement pass, 0.975 after two).
      - Each chain takes the smallest alpha whose worst score is at most 5 % above the untapered chain's, found by bisection over the drawn layouts with a fixed number of steps.
      - tests/test_taper_score.py (a rising score table, searched from two different starting sets to the same answer), and the study run
-     - Covered now. ``make study`` bisects in at most 8 steps from the bracket of the first pass (1, 0.9, 0.85, 0.8, 0.7) and ends on neighbouring layouts for every stack: nand3 takes 0.9437 (worst score 5.00 % above alpha = 1, the next layout 0.943 outside), nand4 0.956 (4.93 %) and nor3 0.92 (4.95 %). The report gives the alphas that 3 % and 8 % would give by interpolation between measured alphas (0.965 and 0.914 for nand3), and states that every measured worst score rises as alpha falls across the limit. The library, its extraction, Liberty and block were rebuilt at these picks.
+     - Covered now. ``make study`` bisects in at most 8 steps from the bracket of the first pass (1, 0.9, 0.85, 0.8, 0.7) and ends on neighbouring layouts for every stack: nand3 takes 0.9437 (worst score 5.00 % above alpha = 1, the next layout 0.943 outside), nand4 0.956 (4.93 %) and nor3 0.92 (4.95 %). The report gives the alphas that 3 % and 8 % would give by interpolation between measured alphas (0.965 and 0.914 for nand3), and states that every measured worst score rises as alpha falls across the limit. The library, its extraction, Liberty and block were rebuilt at these picks. The step-rule repair (R26) moved the nand3 pick to 0.945, where 0.9437 scored 5.02 % above alpha = 1.
    * - R20
      - high
      - The chain bench swept r from 0.5, so the listed misses of category 1 for the three-high chains described the sweep and not the chains.

@@ -14,8 +14,9 @@ FIGURES = ("d", "s", "q", "i", "v", "c")
 SETTLED = 0.01
 # Every run_jobs call appends one line a job to this file in its folder: name, kind, time points, CPU.
 RECORDS = "jobs.tsv"
-# ngspice prints this after every analysis in batch mode, a transient's count being its accepted time points.
+# A transient that ngspice stopped short
 ABORTED = re.compile(r"simulation\(s\) aborted|timestep too small", re.IGNORECASE)
+# ngspice prints this after every analysis in batch mode, a transient's count being its accepted time points.
 DATA_ROWS = re.compile(r"^No\. of Data Rows\s*:\s*(\d+)\s*$", re.MULTILINE)
 
 

@@ -32,6 +32,8 @@ The characteriser reads its corners from signoff/keel_hv.toml, merged by name wi
      - cornerMOShv.lib, section mos_ff
      - lib/keel_hv_ff.lib
 
+These three corners are the only conditions at which the library is characterised and judged. Other pairings of process, supply and temperature within their span, such as fast devices at 3.6 V and 125 C, are not covered by any of the three Liberty files.
+
 The Liberty process figure (nom_process and the process of the operating conditions) is 1 at every corner, as in the kit's own sg13g2_stdcell Liberty files. The corner is named by the library (keel_hv_ff) and its operating conditions.
 
 ngspice runs with PDK=ihp-sg13g2 and a copy of the kit's .spiceinit in each run folder, so that the models and the PSP OSDI files are found.
